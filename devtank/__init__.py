@@ -1,0 +1,1 @@
+"""devtank: a 2.4 GHz LC VCO on SKY130."""
