@@ -1,0 +1,27 @@
+Tune test input: change from the high to the low band at 20 ns, vtune 1.0 V
+* The tank runs at 2.505 GHz until 55 ns, at 2.342332 GHz (0.4% above the settled low band
+* point) until 82 ns and at 2.2 GHz after, so only the window 50 to 60 ns after the edge
+* reads 0.4%.
+btp tp 0 v = 0.9 + 0.4*sin(2*pi*1e9*(time < 55n ? 2.505*time : (time < 82n ? 2.342332*time : 2.2*time)))
+btn tn 0 v = 1.8 - v(tp)
+voutp outp 0 sin(0.7 0.2 2.4e9)
+boutn outn 0 v = 1.4 - v(outp)
+vtune vtune 0 dc 1.0
+vband band 0 pwl(0 1.8 19.9n 1.8 20.1n 0)
+ven en 0 dc 1.8
+vvar vvar 0 dc 1.55
+vgp gp 0 dc 1.55
+vgn gn 0 dc 1.55
+vstress stress 0 pwl(0 0 25n 1.88 100n 1.88)
+vdd vdd 0 dc 1.8
+iload vdd 0 dc 4m
+
+.control
+set num_threads=1
+set appendwrite
+tran 4p 100n 0 4p
+let idd = -i(vdd)
+write tune.raw time tp tn outp outn vtune band en idd stress gp gn vvar
+.endc
+
+.end
