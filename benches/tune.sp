@@ -1,0 +1,115 @@
+devtank tune: tuning points in both bands, enable edge and band change
+.include circuits/devtank_vco.spice
+
+xdut vdd 0 en band vtune iref outp outn devtank_vco
+
+* supply and reference, 20 uA from a source of 10 MOhm
+vsupply vdd 0 {vdd}
+iref vdd iref 20u
+rref vdd iref 10meg
+
+* enable, band and tuning through their source impedances
+venable enable 0 pwl(0 {vdd} 1 {vdd})
+renable enable en 1k
+vbandsel bandsel 0 pwl(0 0 1 0)
+rband bandsel band 1k
+vtuning tuning 0 dc 0.4
+rtune tuning vtune 1k
+
+* divider input
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* start kick, differential into the tank
+ikick xdut.tp xdut.tn pulse(0 400u 0.2n 20p 20p 200p 1)
+
+.option method=gear
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+shell rm -f tune.raw
+set appendwrite
+
+* runs 0 to 25 are tuning points, 26 the enable edge, 27 the band change
+let run = 0
+while run < 28
+  let bandlevel = 0
+  if run ge 13
+    let bandlevel = supply
+  end
+  let step = run - 13 * floor(run / 13)
+  let tune = 0.4 + 0.1 * step
+  alter @venable[pwl] = [ 0 $&supply 1 $&supply ]
+  alter @vbandsel[pwl] = [ 0 $&bandlevel 1 $&bandlevel ]
+  let start = 13n
+  let stop = 25n
+
+  * enable edge, high band at 0.4 V, the highest stress
+  if run eq 26
+    let tune = 0.4
+    alter @vbandsel[pwl] = [ 0 $&supply 1 $&supply ]
+    alter @venable[pwl] = [ 0 0 2n 0 2.1n $&supply 1 $&supply ]
+    let start = 0
+    let stop = 40n
+  end
+
+  * band change, low to high at 10 ns, 1.0 V
+  if run eq 27
+    let tune = 1.0
+    alter @vbandsel[pwl] = [ 0 0 10n 0 10.1n $&supply 1 $&supply ]
+    let start = 0
+    let stop = 72n
+  end
+
+  alter vtuning dc = $&tune
+  tran 5p $&stop $&start 5p
+
+  * tank, pins and supply
+  let tp = v(xdut.tp)
+  let tn = v(xdut.tn)
+  let vtune = v(vtune)
+  let band = v(band)
+  let en = v(en)
+  let idd = -i(vsupply)
+  let gp = v(xdut.xcore.xvar.gp)
+  let gn = v(xdut.xcore.xvar.gn)
+  let vvar = v(xdut.vvar)
+
+  * worst terminal voltage of any core device, as a running elementwise maximum
+  let tail = v(xdut.xcore.tail)
+  let sp = v(xdut.xcore.xswitch.sp)
+  let sn = v(xdut.xcore.xswitch.sn)
+  let gsw = v(xdut.xcore.xswitch.gsw)
+  let main = v(xdut.xcore.xtail.main)
+  let extra = v(xdut.xcore.xtail.extra)
+  let cascode = v(xdut.vbc)
+  let stress = abs(tp - tail)
+  let across = abs(tn - tail)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(tp - tn)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(gp - vtune)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(gn - vtune)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(gsw - sp)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(gsw - sn)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(sp - sn)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(tail - main)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(cascode - main)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(tail - extra)
+  let stress = (stress + across + abs(stress - across)) / 2
+  let across = abs(tail - cascode)
+  let stress = (stress + across + abs(stress - across)) / 2
+
+  write tune.raw time tp tn outp outn vtune band en idd stress gp gn vvar
+  destroy
+  let run = run + 1
+end
+.endc
+.end

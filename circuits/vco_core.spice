@@ -1,0 +1,18 @@
+* VCO core
+* The drawn core: pair, varactors, band switch, fixed capacitance and tail.
+
+.include xcpair.spice
+.include varactor.spice
+.include band_switch.spice
+.include tank_cap.spice
+.include tail.spice
+
+.subckt vco_core tp tn vtune vvar band vmid vbn vbc vdd vss
+
+xpair tp tn tail vss xcpair
+xvar tp tn vtune vvar vss varactor
+xswitch tp tn band vmid vdd vss band_switch
+xfixed tp tn tank_cap
+xtail tail band vbn vbc vss tail
+
+.ends vco_core

@@ -1,0 +1,9 @@
+* Cross-coupled pair
+
+.subckt xcpair tp tn tail vss
+
+* three times the Andronov-Hopf minimum width at ss, 1.71 V, 85 C; minimum L for gm and least capacitance
+xm1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=27.58 l=0.15 nf=14 ad=7.9982 as=7.9982 pd=63.28 ps=63.28
+xm2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=27.58 l=0.15 nf=14 ad=7.9982 as=7.9982 pd=63.28 ps=63.28
+
+.ends xcpair
