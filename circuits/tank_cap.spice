@@ -3,7 +3,7 @@
 .subckt tank_cap tp tn
 
 * differential MIM, drawn as two plates of opposite orientation so each node sees one bottom plate
-xcfixa tp tn sky130_fd_pr__cap_mim_m3_1 w=9.076 l=9.076
-xcfixb tn tp sky130_fd_pr__cap_mim_m3_1 w=9.076 l=9.076
+xcfixa tp tn sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xcfixb tn tp sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
 .ends tank_cap
