@@ -23,6 +23,10 @@ cloadn outn 0 150f
 * start kick, differential into the tank
 ikick xdut.tp xdut.tn pulse(0 400u 0.2n 20p 20p 200p 1)
 
+* gate charge correction, set per tuning point from a first pass
+icorrectp 0 xdut.xcore.xvar.gp pulse(0 0 0 0.1n 0.1n 0.9n 1)
+icorrectn 0 xdut.xcore.xvar.gn pulse(0 0 0 0.1n 0.1n 0.9n 1)
+
 .option method=gear
 .control
 set num_threads=1
@@ -62,6 +66,31 @@ while run < 28
   end
 
   alter vtuning dc = $&tune
+
+  * correct the gate charge of a tuning point
+  * The gates float on Cc for microseconds, so in 25 ns their mean settles away from vvar by
+  * the varactor's rectification. A first pass measures that offset over 20 whole cycles,
+  * and the second starts with the opposite charge (about 8.2 pF of gate capacitance).
+  if run lt 26
+    alter @icorrectp[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
+    alter @icorrectn[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
+    tran 5p $&stop $&start 5p
+    let difference = v(xdut.tp) - v(xdut.tn)
+    meas tran first when difference=0 rise=1 td=15n
+    meas tran last when difference=0 rise=20 td=15n
+    meas tran meanp avg v(xdut.xcore.xvar.gp) from=$&first to=$&last
+    meas tran meann avg v(xdut.xcore.xvar.gn) from=$&first to=$&last
+    meas tran meanvar avg v(xdut.vvar) from=$&first to=$&last
+    let correctp = (meanvar - meanp) * 8.2p / 1n
+    let correctn = (meanvar - meann) * 8.2p / 1n
+    alter @icorrectp[pulse] = [ 0 $&correctp 0 0.1n 0.1n 0.9n 1 ]
+    alter @icorrectn[pulse] = [ 0 $&correctn 0 0.1n 0.1n 0.9n 1 ]
+    destroy
+  end
+  if run ge 26
+    alter @icorrectp[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
+    alter @icorrectn[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
+  end
   tran 5p $&stop $&start 5p
 
   * tank, pins and supply

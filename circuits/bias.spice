@@ -56,7 +56,7 @@ xctriode cmid vbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.1 nf=1 ad=0.29 as=0.29
 xtfeed vbn vss tfeed vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * two fingers of the tail's 10 um cascode unit
 xtcascode vbn vbc tmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* two fingers of the tail's 10 um current unit at L = 0.5 um, 1/12.5 of the main leg
+* two fingers of the tail's 10 um current unit at L = 0.5 um, 1/11 of the main leg
 xtdiode tmid vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 4 um sinks the 200 uA and holds vbn near 40 mV while en is low
 xtoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

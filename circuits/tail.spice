@@ -2,12 +2,12 @@
 
 .subckt tail tail band vbn vbc vss
 
-* main leg, 2.5 mA
-* 25 fingers of 10 um at L = 0.5 um, 12.5 times the bias diode. 10 uA/um keeps Vdsat near 0.2 V
+* main leg, 2.2 mA
+* 22 fingers of 10 um at L = 0.5 um, 11 times the bias diode. 10 uA/um keeps Vdsat near 0.2 V
 * and the gate capacitance near 1 pF, which the bias must charge within 3 ns.
-xmain_current main vbn vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
+xmain_current main vbn vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=63.8 as=63.8 pd=452.76 ps=452.76
 * same fingers at L = 0.15 um, so the cascode needs under 0.2 V of the 0.45 V floor
-xmain_cascode tail vbc main vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
+xmain_cascode tail vbc main vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=22 ad=63.8 as=63.8 pd=452.76 ps=452.76
 
 * low-band leg, 0.4 mA
 * 4 fingers of the main leg's units, so the ratio tracks

@@ -225,9 +225,14 @@ def measure_point(wave, where):
     if len(tank.crossings) < MIN_CROSSINGS or tank.amplitude < MIN_AMPLITUDE:
         frequency = None
 
-    # Average supply and gate bias
-    current = abs(time_mean(t, wave["idd"][window]))
-    offsets = [time_mean(t, (wave[gate] - wave["vvar"])[window]) for gate in ("gp", "gn")]
+    # Average supply and gate bias over whole tank cycles
+    # A partial cycle biases the mean of a 0.7 V gate swing by several mV, so the average
+    # runs from the first to the last rising crossing where there are two.
+    whole = slice(None)
+    if len(tank.crossings) >= 2:
+        whole = (t >= tank.crossings[0]) & (t <= tank.crossings[-1])
+    current = abs(time_mean(t[whole], wave["idd"][window][whole]))
+    offsets = [time_mean(t[whole], (wave[gate] - wave["vvar"])[window][whole]) for gate in ("gp", "gn")]
     band = int(time_mean(time, wave["band"]) > level / 2)
     vtune = round(time_mean(time, wave["vtune"]), 2)
     return Point(band, vtune, frequency, tank.amplitude, output.amplitude, current, largest_magnitude(offsets))

@@ -7,7 +7,9 @@ from pathlib import Path
 
 from devtank.corners import kit_models
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such command|could not find a valid modelname", re.I | re.M)
 

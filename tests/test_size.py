@@ -102,8 +102,6 @@ def pair_devices(path):
         raise AssertionError(f"{path}: pair w and nf must be plain numbers ({error})")
 
 
-@pytest.mark.skipif(not PAIR_NETLIST.exists(),
-                    reason="circuits/xcpair.spice is not written yet; this check must become strict once it exists")
 def test_pair_width_is_the_multiple_of_the_hopf_minimum():
     from devtank import size
     from devtank.corners import corners

@@ -1,0 +1,46 @@
+# devtank VCO
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+BAND ?= both
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables size sim test signoff check layout extract model datasheet clean
+
+all: tables size
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+tables: $(VENV)/done
+	$(PY) -m devtank.tables
+
+size: $(VENV)/done
+	@test -f build/tables/ss_hot.npz || $(MAKE) tables
+	$(PY) -m devtank.size
+
+sim: $(VENV)/done
+	$(PY) -m devtank.sim --corner $(CORNER) --band $(BAND)
+
+test: $(VENV)/done
+	@test -f build/tables/ss_hot.npz || $(MAKE) tables
+	$(PY) -m pytest -v tests
+
+signoff: $(VENV)/done
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+layout extract model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,59 @@
+"""Whole-VCO simulation at one corner"""
+
+import argparse
+import sys
+import time
+
+from devtank import measure, spice
+from devtank.corners import corner, corners
+
+LEAVES = ("circuits/inductor.spice", "circuits/vco_core.spice", "circuits/bias.spice", "circuits/buffer.spice")
+BENCH = spice.ROOT / "benches" / "tune.sp"
+SHORT_NAMES = {"ss": "ss_hot", "ff": "ff_hot"}
+
+
+def deck(each):
+    """The tune bench with the corner's models and the leaf cells."""
+    title, body = BENCH.read_text().split("\n", 1)
+    includes = "".join(f".include {spice.ROOT / leaf}\n" for leaf in LEAVES)
+    return f"{title}\n{spice.header(each)}{includes}{body}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m devtank.sim", description=__doc__)
+    parser.add_argument("--corner", default="tt", help="tt, ss (ss_hot), ff (ff_hot) or any corner name")
+    parser.add_argument("--band", choices=("0", "1", "both"), default="both")
+    options = parser.parse_args(argv)
+    name = SHORT_NAMES.get(options.corner, options.corner)
+    try:
+        each = corner(name)
+    except KeyError as error:
+        parser.error(str(error))
+
+    # Run the tune bench
+    folder = spice.ROOT / "build" / "sim" / name
+    print(f"sim: tune bench at {name} ({each.process}, {each.vdd:g} V, {each.temp:g} C) in {folder}", flush=True)
+    started = time.monotonic()
+    try:
+        spice.run(deck(each), folder, "tune", timeout=1800)
+        figures, problems, table = measure.tune(folder)
+    except (spice.SimulationError, measure.MeasureError, measure.raw.RawError, OSError) as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+    print(f"sim: done in {time.monotonic() - started:.0f} s")
+
+    # Print the chosen band
+    bands = ("0", "1") if options.band == "both" else (options.band,)
+    print(table[0])
+    for row in table[1:]:
+        if row.split()[0] in bands:
+            print(row)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    for figure, reason in problems.items():
+        print(f"sim: {figure} not made: {reason}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+# devtank architecture
+
+devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, on SKY130 at 1.8 V. An NMOS-only cross-coupled pair drives a differential tank made of a lumped 6.0 nH inductor, a series pair of inversion-mode nfet_01v8 varactors behind MIM coupling capacitors, one switched MIM capacitor and a fixed differential MIM capacitor. The band pin selects the low or the high band, and the two bands together cover 2.25 to 2.65 GHz at every corner. A cascoded NMOS tail sets the current, a cascode mirror with enable derives every bias from a 20 uA reference, and two source followers drive the divider input.
+
+```
+            vdd                                            vdd
+             |                                              |
+        +----ct----+                                  +-----+-----+
+        | inductor |  6.0 nH diff, Q = 10 at 2.4 GHz  |  buffer   |--> outp  150 fF
+        +-tp----tn-+                                  | (source   |--> outn  150 fF
+          |      |                                    | followers)|
+  +-------+------+-----------------------------+      +-----+-----+
+  | vco_core  (to be drawn)                    |            | vbuf
+  |   xcpair       tp/tn cross-coupled, tail   |   tp, tn --+
+  |   varactor     Cc -> nfet pair -> vtune    |            |
+  |   band_switch  Cmim - nfet - Cmim, band    |     +------+------+
+  |   tank_cap     differential MIM            |<----|    bias     |<-- iref 20 uA
+  |   tail         cascoded nfet legs          |     | en, vvar,   |<-- en
+  +--------------------------------------------+     | vmid, vbuf  |
+        ^ vtune      ^ band                          +-------------+
+```
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
+| en | input | 1.8 V CMOS | High enables the tail and the buffer. |
+| band | input | 1.8 V CMOS | Low selects the low band (switched capacitor on, extra tail leg on). |
+| vtune | input | 0.4 to 1.6 V | Loop-filter output, 1 kOhm source impedance in the testbenches. |
+| iref | input | 20 uA | Sunk by the bias block. |
+| outp, outn | output | | Each drives 150 fF, the divider input included. Output DC level 0.69 to 0.99 V. |
+
+## Blocks
+
+One block is one SPICE file under circuits/. vco_core holds the pair, the varactors, the band switch, the fixed capacitance and the tail, and is the part that will be drawn.
+
+| Block | Ports | Content |
+|---|---|---|
+| inductor | tp tn ct vss | Lumped model in the form of the inductor model of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Section 2.1): 3.0 nH and 4.125 Ohm per half, 8 fF across the terminals, 40 fF of oxide to a substrate branch of 600 Ohm in parallel with 60 fF at each terminal. Q is 10 at 2.4 GHz with the substrate loss; the parallel loss is 772 Ohm at 2.15 GHz and 1.2 kOhm at 2.75 GHz. Not drawn. |
+| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.19 um at ss, 1.71 V, 85 C, low band, 0.4 V. |
+| varactor | tp tn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through res_high_po of 0.35 x 2400 um (2.4 MOhm at typical, 2.0 MOhm at the low-resistance corner). |
+| band_switch | tp tn band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
+| tank_cap | tp tn | Two MIM plates of 8.6 um across the tank in opposite orientation, 0.30 pF differential in all. |
+| tail | tail band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
+| bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider with 1.8 pF. Both stay on while en is low. 0.38 to 0.43 mA. |
+| buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
+
+The top cell devtank_vco connects the blocks and carries estimated wire loads: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line.
+
+## Frequency plan
+
+The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. Its 11.5% corner spread moves every frequency by about 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread:
+
+| Corner | Low band (GHz) | High band (GHz) | Overlap (MHz) | Tank amplitude (V) |
+|---|---|---|---|---|
+| tt | 2.141 to 2.495 | 2.351 to 2.826 | 145 | 1.32 to 1.73 |
+| ss_hot | 2.060 to 2.374 | 2.276 to 2.702 | 98 | 1.20 to 1.62 |
+| ss_cold | 2.050 to 2.382 | 2.263 to 2.719 | 119 | 1.21 to 1.62 |
+| ff_hot | 2.239 to 2.614 | 2.446 to 2.940 | 168 | 1.44 to 1.85 |
+| ff_cold | 2.225 to 2.624 | 2.426 to 2.957 | 198 | 1.41 to 1.82 |
+
+These are schematic runs of the tune bench. The worst bottom of the low band is 2.239 GHz (ff_hot) and the worst top of the high band 2.702 GHz (ss_hot).
+
+## Amplitude, Kvco and stress
+
+The tank amplitude is 1.20 to 1.85 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 496 to 575 MHz/V (ff_cold is the worst). The largest terminal voltage of any core device is 1.74 to 1.92 V: the pair's drain-gate voltage equals the amplitude, and the varactor sees vvar + k A/2 - vtune.
+
+## Start-up and enable
+
+The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude about 8 ns after the edge at typical.
+
+## Testbenches
+
+| Bench | Run | Figures |
+|---|---|---|
+| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress, output amplitude, supply current, band-change error, gate offset |
+| startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
+| spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
+
+## Changes from the first plan
+
+- A fixed differential MIM (tank_cap) completes the tank, instead of an inductor that follows an unpadded fixed part.
+- The coupling capacitor is ten times the varactor's largest capacitance, not five, and the split-varactor lever is dropped, because a split moves half the varactor's range to lower tuning voltages and raises the peak Kvco.
+- The tail carries 2.2 mA and 2.6 mA, not 2.5 and 2.9 mA, because the inductor model's parallel loss is higher than the plan's figures and 2.5 mA put the amplitude past 2.0 V at the fast corners.
+- The bias block has a kick capacitor on vbn, because the 200 uA branch alone needs 4.3 ns to bring up the tail.
+- The tune bench corrects the varactor gates' charge per tuning point.
