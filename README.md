@@ -1,0 +1,73 @@
+# devtank
+
+devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synthesizer of a wireless microcontroller. An NMOS-only cross-coupled pair drives a 6.0 nH differential tank that is tuned by a coupled pair of inversion-mode nfet_01v8 varactors and switched between two bands by one MIM capacitor. The two bands together cover 2.25 to 2.65 GHz at every corner. Two source followers drive the divider input. The pair is sized by the Andronov-Hopf method of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Sections 5 to 6.1), from gm/ID and capacitance tables that ngspice sweeps of nfet_01v8 produce.
+
+```
+            vdd                                            vdd
+             |                                              |
+        +----ct----+                                  +-----+-----+
+        | inductor |  6.0 nH diff, Q = 10 at 2.4 GHz  |  buffer   |--> outp  150 fF
+        +-tp----tn-+                                  | (source   |--> outn  150 fF
+          |      |                                    | followers)|
+  +-------+------+-----------------------------+      +-----+-----+
+  | vco_core                                   |            | vbuf
+  |   xcpair       tp/tn cross-coupled, tail   |   tp, tn --+
+  |   varactor     Cc -> nfet pair -> vtune    |            |
+  |   band_switch  Cmim - nfet - Cmim, band    |     +------+------+
+  |   tank_cap     differential MIM            |<----|    bias     |<-- iref 20 uA
+  |   tail         cascoded nfet legs          |     | en, vvar,   |<-- en
+  +--------------------------------------------+     | vmid, vbuf  |
+        ^ vtune      ^ band                          +-------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C). The core is not drawn yet, so no figure comes from an extracted layout, and the model that the last two rows need does not exist yet.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| Lowest frequency of the low band | at most 2.25 GHz | 2.141 | 2.239 (ff_hot) | met, schematic |
+| Highest frequency of the high band | at least 2.65 GHz | 2.826 | 2.702 (ss_hot) | met, schematic |
+| Overlap of the bands | at least 50 MHz | 145 | 98 (ss_hot) | met, schematic |
+| Kvco, points 0.1 V apart | at most 600 MHz/V | 533 | 575 (ff_cold) | met, schematic |
+| Tank amplitude, differential | at least 0.5 V | 1.317 | 1.196 (ss_hot) | met, schematic |
+| Core device stress | at most 2.0 V | 1.828 | 1.916 (ff_hot) | met, schematic |
+| Buffered output amplitude, typical | at least 0.2 V | 0.636 | 0.636 (tt) | met, schematic |
+| Buffered output amplitude | at least 0.2 V | 0.636 | 0.622 (ss_cold) | met, schematic |
+| Start-up time to 90% | at most 50 ns | 8.1 | 10.8 (ss_hot) | met, schematic |
+| Start-up time, 10 mismatch samples | at most 50 ns | | 8.0 (tt, sample 10) | met, schematic |
+| Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | met, schematic |
+| Model amplitude against the extracted core | at most 15% | | | pending: the model is not built |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | pending: the model is not built |
+| Third harmonic of the tank (stretch) | at most -25 dBc | -34.6 | -34.6 (tt) | met, schematic |
+| Band-change settling, 50 ns after the edge | at most 1% | 0.021 | 0.128 (ff_hot) | met, schematic |
+| Varactor gate mean against vvar | at most 3 mV | 0.35 | 1.20 (ss_cold) | met, schematic |
+
+The last two rows are the design's own. signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
+| en | input | 1.8 V CMOS | High enables the tail and the buffer. vvar and vmid stay on while en is low. |
+| band | input | 1.8 V CMOS | Low selects the low band. Wait at least 50 ns after a change. |
+| vtune | input | 0.4 to 1.6 V | Loop-filter output. |
+| iref | input | 20 uA | Sunk by the bias block. |
+| outp, outn | output | 0.69 to 0.99 V DC | Each drives 150 fF, the divider input included. |
+
+## Using it
+
+You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice, Python 3.11 with venv, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Makefile creates its own virtual environment (numpy, scipy, matplotlib, gdstk, pytest) in `.venv` on first use.
+
+```
+make sim                    # the whole VCO at tt, both bands: frequency, tank and output amplitude
+make sim CORNER=ss BAND=0   # ss (ss_hot), ff (ff_hot) or any corner name; band 0, 1 or both
+make check                  # the tests, then signoff run on every configuration in signoff/
+```
+
+The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout`, `make extract`, `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+
+## Documents
+
+doc/architecture.md describes the blocks, the frequency plan and the testbenches, doc/design_review.rst keeps the review findings and the run that covers each, doc/design_notes.md keeps the failures met during the design, and doc/attempts/ records each attempt at a missed row.
