@@ -4,8 +4,10 @@ import argparse
 import sys
 import time
 
+from dataclasses import replace
+
 from devtank import measure, spice
-from devtank.corners import corner, corners
+from devtank.corners import corner
 
 LEAVES = ("circuits/inductor.spice", "circuits/vco_core.spice", "circuits/bias.spice", "circuits/buffer.spice")
 BENCH = spice.ROOT / "benches" / "tune.sp"
@@ -23,6 +25,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m devtank.sim", description=__doc__)
     parser.add_argument("--corner", default="tt", help="tt, ss (ss_hot), ff (ff_hot) or any corner name")
     parser.add_argument("--band", choices=("0", "1", "both"), default="both")
+    parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
+    parser.add_argument("--passives", choices=("nom", "low", "high"), help="resistor and capacitor corner")
     options = parser.parse_args(argv)
     name = SHORT_NAMES.get(options.corner, options.corner)
     try:
@@ -30,9 +35,18 @@ def main(argv=None):
     except KeyError as error:
         parser.error(str(error))
 
+    # Cross the corner with another supply, temperature or passive corner
+    changes = {"vdd": options.vdd, "temp": options.temp, "res": options.passives, "cap": options.passives}
+    changes = {key: value for key, value in changes.items() if value is not None}
+    if changes:
+        each = replace(each, **changes)
+        name = f"{name}_" + "_".join(f"{key}{value:g}" if isinstance(value, float) else f"{key}{value}"
+                                     for key, value in changes.items() if key != "cap")
+
     # Run the tune bench
     folder = spice.ROOT / "build" / "sim" / name
-    print(f"sim: tune bench at {name} ({each.process}, {each.vdd:g} V, {each.temp:g} C) in {folder}", flush=True)
+    print(f"sim: tune bench at {name} ({each.process}, {each.vdd:g} V, {each.temp:g} C, passives {each.res}) in {folder}",
+          flush=True)
     started = time.monotonic()
     try:
         spice.run(deck(each), folder, "tune", timeout=1800)

@@ -70,6 +70,19 @@ The tank amplitude is 1.20 to 1.85 V differential over the corners and the tunin
 
 The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude about 8 ns after the edge at typical.
 
+## Crossings
+
+The tune bench was also run once, outside CI, at four crossings of the specification's ranges with `python -m devtank.sim` (schematic). Every row of the tune bench holds at each of them. The start-up bench was not run at the crossings.
+
+| Crossing | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.89 V, high R and C | 2.050 | 2.718 | 119 | 521 | 1.24 | 1.92 |
+| ff, 85 C, 1.71 V, low R and C | 2.238 | 2.942 | 172 | 552 | 1.40 | 1.87 |
+| ss, 85 C, 1.71 V, low R and C | 2.235 | 2.931 | 183 | 548 | 1.38 | 1.88 |
+| ff, -40 C, 1.89 V, high R and C | 2.057 | 2.727 | 110 | 527 | 1.27 | 1.93 |
+
+The MIM corner, not the transistor corner, sets where the bands lie.
+
 ## Testbenches
 
 | Bench | Run | Figures |
