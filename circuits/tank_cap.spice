@@ -1,9 +1,13 @@
 * Fixed tank capacitance
 
-.subckt tank_cap tp tn
+.subckt tank_cap tp tn vss
 
 * differential MIM, drawn as two plates of opposite orientation so each node sees one bottom plate
 xcfixa tp tn sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xcfixb tn tp sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+
+* estimated bottom-plate capacitance, one plate on each node, removed once drawn
+cplatep tp vss 2.3f
+cplaten tn vss 2.3f
 
 .ends tank_cap

@@ -19,7 +19,35 @@ xvp vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=38 ad=55.1 as=55.1
 xvn vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=38 ad=55.1 as=55.1 pd=402.04 ps=402.04
 
 * gate feeds, 2 MOhm or more at the low-resistance corner to keep their noise out of the phase noise
-xrfp gp vvar vss sky130_fd_pr__res_high_po w=0.35 l=2400
-xrfn gn vvar vss sky130_fd_pr__res_high_po w=0.35 l=2400
+* Twelve segments of 200 um rather than one body, so the poly capacitance is spread along the feed
+* and only about 3.5 fF of it sits on the gate.
+xrfp1 gp fp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp2 fp1 fp2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp3 fp2 fp3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp4 fp3 fp4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp5 fp4 fp5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp6 fp5 fp6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp7 fp6 fp7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp8 fp7 fp8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp9 fp8 fp9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp10 fp9 fp10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp11 fp10 fp11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfp12 fp11 vvar vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn1 gn fn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn2 fn1 fn2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn3 fn2 fn3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn4 fn3 fn4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn5 fn4 fn5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn6 fn5 fn6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn7 fn6 fn7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn8 fn7 fn8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn9 fn8 fn9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn10 fn9 fn10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn11 fn10 fn11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrfn12 fn11 vvar vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* estimated bottom-plate capacitance of the coupling plates (met3 to substrate), removed once drawn
+cplatep gp vss 71f
+cplaten gn vss 71f
 
 .ends varactor

@@ -12,7 +12,7 @@
 xpair tp tn tail vss xcpair
 xvar tp tn vtune vvar vss varactor
 xswitch tp tn band vmid vdd vss band_switch
-xfixed tp tn tank_cap
+xfixed tp tn vss tank_cap
 xtail tail band vbn vbc vss tail
 
 .ends vco_core
