@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit was drawn, and the changed plan (doc/architecture.md) once more after the first transistor-level runs. Each finding below names its failing case, its severity, the fix (or the reason for none), the test or run that covers it and that run's result. Results come from the schematic runs of ``signoff run signoff/devtank.toml`` at the five corners unless the row says otherwise.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - An NMOS-only pair gives (2/pi) Itail Rp, not (4/pi); with 2.7 mA and 3 nH the tank reached only 0.44 to 0.73 V in the low band.
+     - Binding row (tank_amplitude)
+     - Larger inductor and a band-switched tail leg.
+     - tune, amp_min_v at five corners
+     - Met: 1.170 V least (ss_hot).
+   * - 2
+     - With the body at vss and the sources at vtune the varactor's threshold rises with tuning; a C-V table at a fixed body reads Kvco 20% low.
+     - Binding row (kvco)
+     - C-V table as wired (body at vss, sources at vtune, coupling applied in make size); vvar from nfet diodes.
+     - make tables, make size; tune, kvco_mhz_v at five corners
+     - Met: 556 MHz/V largest (ff_cold).
+   * - 3
+     - The MIM's 12% corner spread eats a 50 MHz overlap planned at typical.
+     - Binding row (band_overlap)
+     - 120 MHz or more of overlap at typical; every corner sets res and cap with its process.
+     - tune, overlap_mhz at five corners
+     - Met: 97 MHz least (ss_hot).
+   * - 4
+     - A tuning staircase under-reads Kvco about 0.89 times; 200 kOhm switch feeds settle in microseconds.
+     - Binding row (kvco); band search
+     - Each tuning point is a transient of its own; 20 kOhm switch feeds.
+     - tune, band-change run, row band_change_settling (frequency 50 ns after the edge within 1%)
+     - Met: 0.112% largest (ss_hot).
+   * - 5
+     - A t90 taken against the final amplitude passes an oscillator that dies or never settles.
+     - Binding row (startup_time)
+     - t90 only when the run reached 100 ns and its last 10 ns hold at least 0.2 V within 2% of the 10 ns before.
+     - tests/test_measure.py (decaying and still-rising sines refused, a settled one within 1 ns)
+     - Pass (41 tests).
+   * - 6
+     - 0.5 mA into 170 fF holds only 0.17 V per side at 2.73 GHz.
+     - Binding row (output)
+     - 0.6 mA per follower.
+     - tune, out_amp_min_v at five corners; idd_ma at tt
+     - Met: 0.628 V least (ss_cold); 4.26 mA at tt.
+   * - 7
+     - The 1 uA kick decays in about 1 ns while a slow bias brings up the tail, so the start-up measures the simulator.
+     - Binding row (startup_time)
+     - Tail past critical gm within 3 ns: a 200 uA branch and a kick capacitor on vbn.
+     - benches/blocks/blocks.py (en edge to 90% tail current); startup at five corners and 10 mismatch samples
+     - Met: 0.8 to 0.9 ns to 90% tail current; t90 10.8 ns largest (ss_hot), 8.0 ns largest of the samples.
+   * - 8
+     - The ledger did not close: 0.947 pF with 5 nH put the band bottom at 2.31 GHz.
+     - Binding rows (band_bottom, band_top)
+     - The ledger is printed by make size; see finding 11 for what the ledger showed.
+     - make size; tune, f_low_ghz and f_high_ghz at five corners
+     - Met: 2.215 GHz (ff_hot) and 2.672 GHz (ss_hot).
+   * - 9
+     - At a 0.8 V amplitude floor the large-signal Kvco reaches 600 to 690 MHz/V; a second varactor bias above 1.55 V passes 2.0 V.
+     - Binding row (kvco)
+     - At least 1.0 V of amplitude at high-band mid-tuning; no bias above vvar.
+     - make size (Kvco against tuning); tune, kvco_mhz_v and amp_min_v
+     - Met: 556 MHz/V largest; the high band holds 1.21 V or more at every corner, and 1.39 V or more at 1.0 V.
+   * - 10
+     - Leeson's estimate with the unloaded Q is 3 dB optimistic.
+     - Stretch row (phase_noise)
+     - The model will take the loaded Q from an .ac run of the loaded tank.
+     - model bench
+     - Pending: the model is not built (signoff/pending).
+
+Second review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - S1
+     - A tuning point started with 0.5 V differential leaves the two varactor gates 0.21 V either side of vvar for microseconds, which under-reads Kvco by about 0.87.
+     - Binding row (kvco)
+     - Each point starts from the operating point (tank at vdd, gates at vvar) with a differential current kick. The rectification offset that builds up during the run (up to 12 mV at tt) is measured in a first pass and cancelled by a charge injected at the start of the second.
+     - tune, row gate_settling (gate mean within 3 mV of vvar over whole cycles of the last 10 ns)
+     - Met: 1.16 mV largest (ff_cold).
+   * - S2
+     - Splitting the varactor at 1.55 and 1.25 V raises the peak Kvco to about 700 MHz/V.
+     - Binding row (kvco)
+     - The split is dropped. The coupling capacitor is ten times the varactor's largest capacitance, and the amplitude at high-band mid-tuning (1.0 V) is 1.39 V or more at every corner. The stress bounds and the ledger were rechecked by the tune runs and make size.
+     - tune, kvco_mhz_v and stress_max_v at five corners
+     - Met: 556 MHz/V and 1.91 V largest.
+
+Review of the changed plan
+--------------------------
+
+The plan as changed after the first transistor-level runs (doc/architecture.md, with the padding MIM, the 10x coupling capacitor and the 2.2 and 2.6 mA tail) was reviewed again from the specification and that plan alone, with small ngspice checks of a rebuilt core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The MIM bottom plates (met3 to substrate, 12.37 aF/um2 and 40.99 aF/um) were missing from the schematic. The five coupling plates put 64 to 72 fF on each side, and with them the top of the high band falls from 2.702 to about 2.63 GHz at ss_hot, under 2.65 GHz, once the core is extracted.
+     - Binding row (band_top, on the extracted core)
+     - Estimated bottom-plate loads in the block schematics (71 fF on each varactor gate, 4.4 fF on each switch end, 2.3 fF on each tank node), removed once the core is drawn; band table rerun.
+     - tune at five corners and four crossings
+     - Met on the schematic: 2.672 GHz at ss_hot. The extracted core is not drawn yet (signoff/pending).
+   * - R2
+     - The lumped res_high_po model puts half of the feed's 83 fF of poly capacitance (41.5 fF) on each varactor gate, which the real distributed line does not; the silicon would run 0.9 to 2.2% higher than the simulation.
+     - Risk without a shown failure
+     - Each feed is twelve segments of 200 um, which leaves about 3.5 fF on the gate in the model and in the layout alike.
+     - tune at five corners
+     - Met: every row; Kvco unchanged within 3%.
+   * - R3
+     - The 0.6 mA followers slew-limit at 2.86 GHz, so the output amplitude is 0.37 to 0.74 times the tank's and the output's mean level while oscillating is not the quiescent one.
+     - Risk without a shown failure
+     - No change; the output row holds with three times its margin. The port table now gives the mean level from the transient (0.80 to 1.31 V).
+     - tune, out_amp_min_v; mean of outp over the last 10 ns at five corners
+     - Met: 0.628 V least against 0.2 V.
+   * - R4
+     - The gates settle with about 20 us, so after enable or a band change the frequency drifts by up to 6.6 MHz over about 100 us.
+     - Risk without a shown failure (band search)
+     - The band search must count only after about 100 us, or allow that error; recorded in doc/architecture.md and in the band search's pending entry.
+     - none until the band search is built
+     - Pending (signoff/pending).
+   * - R5
+     - The plan's text gave the MIM corner as 11.5% and the feed's low corner as 2.0 MOhm; the kit's edge term makes it +13.9% and -12.9% for an 8.6 um plate, and the feed is 2.06 MOhm at ff_cold.
+     - Cosmetic
+     - Text corrected.
+     - none
+     - Done.
+
+The same review reproduced the band table within 0.5 to 1.3%, the inductor's Q and loss, the stress bounds (1.91 V largest), the Kvco peak, the start-up time (8.5 ns at tt, 11.3 ns at ss_hot with a ramped tail) and the supply current (4.25 mA), and found the 0.1 V Kvco grid within 0.6% of a 25 mV sliding window.

@@ -26,22 +26,22 @@ Every figure below comes from the schematic (transistors with junction areas and
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| Lowest frequency of the low band | at most 2.25 GHz | 2.141 | 2.239 (ff_hot) | met, schematic |
-| Highest frequency of the high band | at least 2.65 GHz | 2.826 | 2.702 (ss_hot) | met, schematic |
-| Overlap of the bands | at least 50 MHz | 145 | 98 (ss_hot) | met, schematic |
-| Kvco, points 0.1 V apart | at most 600 MHz/V | 533 | 575 (ff_cold) | met, schematic |
-| Tank amplitude, differential | at least 0.5 V | 1.317 | 1.196 (ss_hot) | met, schematic |
-| Core device stress | at most 2.0 V | 1.828 | 1.916 (ff_hot) | met, schematic |
-| Buffered output amplitude, typical | at least 0.2 V | 0.636 | 0.636 (tt) | met, schematic |
-| Buffered output amplitude | at least 0.2 V | 0.636 | 0.622 (ss_cold) | met, schematic |
-| Start-up time to 90% | at most 50 ns | 8.1 | 10.8 (ss_hot) | met, schematic |
+| Lowest frequency of the low band | at most 2.25 GHz | 2.124 | 2.215 (ff_hot) | met, schematic |
+| Highest frequency of the high band | at least 2.65 GHz | 2.781 | 2.672 (ss_hot) | met, schematic |
+| Overlap of the bands | at least 50 MHz | 140 | 97 (ss_hot) | met, schematic |
+| Kvco, points 0.1 V apart | at most 600 MHz/V | 519 | 556 (ff_cold) | met, schematic |
+| Tank amplitude, differential | at least 0.5 V | 1.280 | 1.170 (ss_hot) | met, schematic |
+| Core device stress | at most 2.0 V | 1.823 | 1.914 (ff_hot) | met, schematic |
+| Buffered output amplitude, typical | at least 0.2 V | 0.642 | 0.642 (tt) | met, schematic |
+| Buffered output amplitude | at least 0.2 V | 0.642 | 0.628 (ss_cold) | met, schematic |
+| Start-up time to 90% | at most 50 ns | 8.6 | 10.8 (ss_hot) | met, schematic |
 | Start-up time, 10 mismatch samples | at most 50 ns | | 8.0 (tt, sample 10) | met, schematic |
 | Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | met, schematic |
 | Model amplitude against the extracted core | at most 15% | | | pending: the model is not built |
 | Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | pending: the model is not built |
-| Third harmonic of the tank (stretch) | at most -25 dBc | -34.6 | -34.6 (tt) | met, schematic |
-| Band-change settling, 50 ns after the edge | at most 1% | 0.021 | 0.128 (ff_hot) | met, schematic |
-| Varactor gate mean against vvar | at most 3 mV | 0.35 | 1.20 (ss_cold) | met, schematic |
+| Third harmonic of the tank (stretch) | at most -25 dBc | -34.7 | -34.7 (tt) | met, schematic |
+| Band-change settling, 50 ns after the edge | at most 1% | 0.040 | 0.112 (ss_hot) | met, schematic |
+| Varactor gate mean against vvar | at most 3 mV | 0.35 | 1.16 (ff_cold) | met, schematic |
 
 The last two rows are the design's own. signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason.
 
@@ -51,10 +51,10 @@ The last two rows are the design's own. signoff/pending lists every row, part an
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
 | en | input | 1.8 V CMOS | High enables the tail and the buffer. vvar and vmid stay on while en is low. |
-| band | input | 1.8 V CMOS | Low selects the low band. Wait at least 50 ns after a change. |
+| band | input | 1.8 V CMOS | Low selects the low band. The frequency is within 1% 50 ns after a change and settles its last few MHz over about 100 us. |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output. |
 | iref | input | 20 uA | Sunk by the bias block. |
-| outp, outn | output | 0.69 to 0.99 V DC | Each drives 150 fF, the divider input included. |
+| outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
 
 ## Using it
 

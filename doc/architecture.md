@@ -29,7 +29,7 @@ devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, o
 | band | input | 1.8 V CMOS | Low selects the low band (switched capacitor on, extra tail leg on). |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output, 1 kOhm source impedance in the testbenches. |
 | iref | input | 20 uA | Sunk by the bias block. |
-| outp, outn | output | | Each drives 150 fF, the divider input included. Output DC level 0.69 to 0.99 V. |
+| outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
 
 ## Blocks
 
@@ -39,36 +39,36 @@ One block is one SPICE file under circuits/. vco_core holds the pair, the varact
 |---|---|---|
 | inductor | tp tn ct vss | Lumped model in the form of the inductor model of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Section 2.1): 3.0 nH and 4.125 Ohm per half, 8 fF across the terminals, 40 fF of oxide to a substrate branch of 600 Ohm in parallel with 60 fF at each terminal. Q is 10 at 2.4 GHz with the substrate loss; the parallel loss is 772 Ohm at 2.15 GHz and 1.2 kOhm at 2.75 GHz. Not drawn. |
 | xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.19 um at ss, 1.71 V, 85 C, low band, 0.4 V. |
-| varactor | tp tn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through res_high_po of 0.35 x 2400 um (2.4 MOhm at typical, 2.0 MOhm at the low-resistance corner). |
-| band_switch | tp tn band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
-| tank_cap | tp tn | Two MIM plates of 8.6 um across the tank in opposite orientation, 0.30 pF differential in all. |
+| varactor | tp tn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates, and 71 fF of estimated bottom-plate capacitance sits on each gate until the core is drawn. |
+| band_switch | tp tn band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. 4.4 fF of estimated bottom-plate capacitance sits on each end. |
+| tank_cap | tp tn vss | Two MIM plates of 8.6 um across the tank in opposite orientation, 0.31 pF differential in all, with 2.3 fF of estimated bottom-plate capacitance on each node. |
 | tail | tail band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
 | bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider with 1.8 pF. Both stay on while en is low. 0.38 to 0.43 mA. |
 | buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
 
-The top cell devtank_vco connects the blocks and carries estimated wire loads: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line.
+The top cell devtank_vco connects the blocks and carries estimated wire loads: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line. The estimated loads inside the core's blocks are removed once the core is drawn, because its extraction then supplies them.
 
 ## Frequency plan
 
-The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. Its 11.5% corner spread moves every frequency by about 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread:
+The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so an 8.6 um plate moves by +13.9% and -12.9%. Together with the transistors, this moves every frequency by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread:
 
-| Corner | Low band (GHz) | High band (GHz) | Overlap (MHz) | Tank amplitude (V) |
-|---|---|---|---|---|
-| tt | 2.141 to 2.495 | 2.351 to 2.826 | 145 | 1.32 to 1.73 |
-| ss_hot | 2.060 to 2.374 | 2.276 to 2.702 | 98 | 1.20 to 1.62 |
-| ss_cold | 2.050 to 2.382 | 2.263 to 2.719 | 119 | 1.21 to 1.62 |
-| ff_hot | 2.239 to 2.614 | 2.446 to 2.940 | 168 | 1.44 to 1.85 |
-| ff_cold | 2.225 to 2.624 | 2.426 to 2.957 | 198 | 1.41 to 1.82 |
+| Corner | Low band (GHz) | High band (GHz) | Overlap (MHz) | Tank amplitude (V) | High band, least (V) | High band at 1.0 V (V) |
+|---|---|---|---|---|---|---|
+| tt | 2.124 to 2.467 | 2.327 to 2.781 | 140 | 1.28 to 1.69 | 1.30 | 1.49 |
+| ss_hot | 2.048 to 2.356 | 2.259 to 2.672 | 97 | 1.17 to 1.60 | 1.23 | 1.40 |
+| ss_cold | 2.038 to 2.364 | 2.247 to 2.688 | 118 | 1.18 to 1.59 | 1.21 | 1.39 |
+| ff_hot | 2.215 to 2.572 | 2.413 to 2.879 | 160 | 1.40 to 1.80 | 1.41 | 1.61 |
+| ff_cold | 2.200 to 2.583 | 2.394 to 2.895 | 188 | 1.36 to 1.78 | 1.36 | 1.57 |
 
-These are schematic runs of the tune bench. The worst bottom of the low band is 2.239 GHz (ff_hot) and the worst top of the high band 2.702 GHz (ss_hot).
+These are schematic runs of the tune bench. The worst bottom of the low band is 2.215 GHz (ff_hot) and the worst top of the high band 2.672 GHz (ss_hot). The 22 MHz left at the top is what the core's extracted wiring may still take, so the core's extraction must be followed by a new band table, and the tank_cap plates are the trim.
 
 ## Amplitude, Kvco and stress
 
-The tank amplitude is 1.20 to 1.85 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 496 to 575 MHz/V (ff_cold is the worst). The largest terminal voltage of any core device is 1.74 to 1.92 V: the pair's drain-gate voltage equals the amplitude, and the varactor sees vvar + k A/2 - vtune.
+The tank amplitude is 1.17 to 1.80 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 486 to 556 MHz/V (ff_cold is the worst). The largest terminal voltage of any core device is 1.74 to 1.91 V: the pair's drain-gate voltage equals the amplitude, and the varactor sees vvar + k A/2 - vtune.
 
 ## Start-up and enable
 
-The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude about 8 ns after the edge at typical.
+The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 8.6 ns after the edge at typical and 10.8 ns at ss_hot.
 
 ## Crossings
 
@@ -76,10 +76,10 @@ The tune bench was also run once, outside CI, at four crossings of the specifica
 
 | Crossing | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) |
 |---|---|---|---|---|---|---|
-| ss, -40 C, 1.89 V, high R and C | 2.050 | 2.718 | 119 | 521 | 1.24 | 1.92 |
-| ff, 85 C, 1.71 V, low R and C | 2.238 | 2.942 | 172 | 552 | 1.40 | 1.87 |
-| ss, 85 C, 1.71 V, low R and C | 2.235 | 2.931 | 183 | 548 | 1.38 | 1.88 |
-| ff, -40 C, 1.89 V, high R and C | 2.057 | 2.727 | 110 | 527 | 1.27 | 1.93 |
+| ss, -40 C, 1.89 V, high R and C | 2.038 | 2.687 | 117 | 510 | 1.21 | 1.92 |
+| ff, 85 C, 1.71 V, low R and C | 2.214 | 2.881 | 163 | 530 | 1.36 | 1.82 |
+| ss, 85 C, 1.71 V, low R and C | 2.213 | 2.875 | 175 | 527 | 1.35 | 1.84 |
+| ff, -40 C, 1.89 V, high R and C | 2.041 | 2.691 | 109 | 519 | 1.24 | 1.93 |
 
 The MIM corner, not the transistor corner, sets where the bands lie.
 
@@ -98,3 +98,8 @@ The MIM corner, not the transistor corner, sets where the bands lie.
 - The tail carries 2.2 mA and 2.6 mA, not 2.5 and 2.9 mA, because the inductor model's parallel loss is higher than the plan's figures and 2.5 mA put the amplitude past 2.0 V at the fast corners.
 - The bias block has a kick capacitor on vbn, because the 200 uA branch alone needs 4.3 ns to bring up the tail.
 - The tune bench corrects the varactor gates' charge per tuning point.
+- The varactor feeds are twelve segments each, and the MIM bottom plates carry estimated loads in the schematic.
+
+## Notes for the band search
+
+The varactor gates settle with 2.4 MOhm and about 8.6 pF, a time constant near 20 us. After the enable edge or a band change the rectified gate offset (up to 14 mV) decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). The band search must count only after about 100 us, or allow that error.

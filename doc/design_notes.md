@@ -29,3 +29,11 @@ The first tune deck kept its probes in a separate file read with ngspice's `sour
 ## A dead oscillator does not catch a planted fault
 
 A planted pair fault that stopped the oscillator (gate on its own drain, or the pair at the mirror's 1 um length) left t90 unprinted, as the start-up rule requires, and the sign-off treats a missing figure as an error rather than a caught fault. The planted fault is now a slip that slows the start-up at every corner without stopping it: a vmid decoupling capacitor wired to vbuf.
+
+## A floating node turned the operating point into a transient one
+
+When the estimated bottom-plate loads were added, the fixed capacitor's block referred to vss without having it as a port, so its vss was a floating node of its own. The operating point then failed (singular matrix), ngspice fell back to a transient operating point, and the varactor gates, which settle in microseconds, started up to 175 mV away from vvar. The row gate_settling failed at four corners (84 mV at tt), which is how the fault showed. tank_cap now has a vss port.
+
+## The lumped feed resistor loaded the varactor gates
+
+The kit's res_high_po model puts half of the body's poly capacitance at each terminal, so one 2.4 MOhm body put 41.5 fF directly on each varactor gate, which the distributed line on silicon does not. Each feed is now twelve segments of 200 um.
