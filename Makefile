@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 BAND ?= both
+SIM_OPTIONS := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(PASSIVES),--passives $(PASSIVES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables size sim test signoff check layout extract model datasheet clean
@@ -13,7 +14,7 @@ all: tables size
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
 tables: $(VENV)/done
@@ -24,7 +25,7 @@ size: $(VENV)/done
 	$(PY) -m devtank.size
 
 sim: $(VENV)/done
-	$(PY) -m devtank.sim --corner $(CORNER) --band $(BAND)
+	$(PY) -m devtank.sim --corner $(CORNER) --band $(BAND) $(SIM_OPTIONS)
 
 test: $(VENV)/done
 	@test -f build/tables/ss_hot.npz || $(MAKE) tables

@@ -15,6 +15,7 @@ xccn4 tn gn sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
 xccn5 tn gn sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
 
 * inversion-mode varactors, L twice minimum for series resistance against Cmax/Cmin; width sets the tuning range
+* make size gives 170 um for 2.15 to 2.81 GHz at typical; 190 um covers the 4% MIM corner spread found in the corner runs
 xvp vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=38 ad=55.1 as=55.1 pd=402.04 ps=402.04
 xvn vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=190 l=0.5 nf=38 ad=55.1 as=55.1 pd=402.04 ps=402.04
 

@@ -63,6 +63,7 @@ You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice, Python 3.11 with venv
 ```
 make sim                    # the whole VCO at tt, both bands: frequency, tank and output amplitude
 make sim CORNER=ss BAND=0   # ss (ss_hot), ff (ff_hot) or any corner name; band 0, 1 or both
+make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another supply, TEMP or passive corner
 make check                  # the tests, then signoff run on every configuration in signoff/
 ```
 
