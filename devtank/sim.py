@@ -10,13 +10,13 @@ from devtank import measure, spice
 from devtank.corners import corner
 
 LEAVES = ("circuits/inductor.spice", "circuits/vco_core.spice", "circuits/bias.spice", "circuits/buffer.spice")
-BENCH = spice.ROOT / "benches" / "tune.sp"
+BENCHES = {"tune": measure.tune, "startup": measure.startup}
 SHORT_NAMES = {"ss": "ss_hot", "ff": "ff_hot"}
 
 
-def deck(each):
-    """The tune bench with the corner's models and the leaf cells."""
-    title, body = BENCH.read_text().split("\n", 1)
+def deck(each, bench="tune"):
+    """A bench with the corner's models and the leaf cells."""
+    title, body = (spice.ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     includes = "".join(f".include {spice.ROOT / leaf}\n" for leaf in LEAVES)
     return f"{title}\n{spice.header(each)}{includes}{body}"
 
@@ -24,7 +24,8 @@ def deck(each):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m devtank.sim", description=__doc__)
     parser.add_argument("--corner", default="tt", help="tt, ss (ss_hot), ff (ff_hot) or any corner name")
-    parser.add_argument("--band", choices=("0", "1", "both"), default="both")
+    parser.add_argument("--band", choices=("0", "1", "both"), default="both", help="tune bench rows to print")
+    parser.add_argument("--bench", choices=tuple(BENCHES), default="tune")
     parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--passives", choices=("nom", "low", "high"), help="resistor and capacitor corner")
@@ -43,14 +44,14 @@ def main(argv=None):
         name = f"{name}_" + "_".join(f"{key}{value:g}" if isinstance(value, float) else f"{key}{value}"
                                      for key, value in changes.items() if key != "cap")
 
-    # Run the tune bench
-    folder = spice.ROOT / "build" / "sim" / name
-    print(f"sim: tune bench at {name} ({each.process}, {each.vdd:g} V, {each.temp:g} C, passives {each.res}) in {folder}",
+    # Run the bench
+    folder = spice.ROOT / "build" / "sim" / options.bench / name
+    print(f"sim: {options.bench} bench at {name} ({each.process}, {each.vdd:g} V, {each.temp:g} C, passives {each.res}) in {folder}",
           flush=True)
     started = time.monotonic()
     try:
-        spice.run(deck(each), folder, "tune", timeout=1800)
-        figures, problems, table = measure.tune(folder)
+        spice.run(deck(each, options.bench), folder, options.bench, timeout=1800)
+        figures, problems, table = BENCHES[options.bench](folder)
     except (spice.SimulationError, measure.MeasureError, measure.raw.RawError, OSError) as error:
         print(f"sim: {error}", file=sys.stderr)
         return 1
@@ -58,10 +59,8 @@ def main(argv=None):
 
     # Print the chosen band
     bands = ("0", "1") if options.band == "both" else (options.band,)
-    print(table[0])
-    for row in table[1:]:
-        if row.split()[0] in bands:
-            print(row)
+    for row in table[:1] + [row for row in table[1:] if row.split()[0] in bands]:
+        print(row)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     for figure, reason in problems.items():

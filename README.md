@@ -67,7 +67,7 @@ make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another 
 make check                  # the tests, then signoff run on every configuration in signoff/
 ```
 
-The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout`, `make extract`, `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+`python -m devtank.sim --bench startup` runs the start-up bench the same way. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout`, `make extract`, `make model` and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## Documents
 

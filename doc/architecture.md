@@ -72,14 +72,14 @@ The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a 
 
 ## Crossings
 
-The tune bench was also run once, outside CI, at four crossings of the specification's ranges with `python -m devtank.sim` (schematic). Every row of the tune bench holds at each of them. The start-up bench was not run at the crossings.
+The tune and start-up benches were also run once, outside CI, at four crossings of the specification's ranges with `python -m devtank.sim` (schematic). Every row of both benches holds at each of them. The start-up bench gives t90 = 8.59 ns at tt with this runner, the same as the sign-off run.
 
-| Crossing | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) |
-|---|---|---|---|---|---|---|
-| ss, -40 C, 1.89 V, high R and C | 2.038 | 2.687 | 117 | 510 | 1.21 | 1.92 |
-| ff, 85 C, 1.71 V, low R and C | 2.214 | 2.881 | 163 | 530 | 1.36 | 1.82 |
-| ss, 85 C, 1.71 V, low R and C | 2.213 | 2.875 | 175 | 527 | 1.35 | 1.84 |
-| ff, -40 C, 1.89 V, high R and C | 2.041 | 2.691 | 109 | 519 | 1.24 | 1.93 |
+| Crossing | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) | t90 (ns) |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.89 V, high R and C | 2.038 | 2.687 | 117 | 510 | 1.21 | 1.92 | 7.95 |
+| ff, 85 C, 1.71 V, low R and C | 2.214 | 2.881 | 163 | 530 | 1.36 | 1.82 | 8.25 |
+| ss, 85 C, 1.71 V, low R and C | 2.213 | 2.875 | 175 | 527 | 1.35 | 1.84 | 9.16 |
+| ff, -40 C, 1.89 V, high R and C | 2.041 | 2.691 | 109 | 519 | 1.24 | 1.93 | 7.47 |
 
 The MIM corner, not the transistor corner, sets where the bands lie.
 
