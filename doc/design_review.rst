@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit was drawn, and the changed plan (doc/architecture.md) once more after the first transistor-level runs. Each finding below names its failing case, its severity, the fix (or the reason for none), the test or run that covers it and that run's result. Results come from the schematic runs of ``signoff run signoff/devtank.toml`` at the five corners unless the row says otherwise.
+The plan was reviewed twice before the first circuit was drawn, and the changed plan (the devtank architecture document) once more after the first transistor-level runs. Each finding below names its failing case, its severity, the fix (or the reason for none), the test or run that covers it and that run's result. Results come from the schematic runs of ``signoff run signoff/devtank.toml`` at the five corners unless the row says otherwise.
 
 First review of the plan
 ------------------------
@@ -106,7 +106,7 @@ Second review of the plan
 Review of the changed plan
 --------------------------
 
-The plan as changed after the first transistor-level runs (doc/architecture.md, with the padding MIM, the 10x coupling capacitor and the 2.2 and 2.6 mA tail) was reviewed again from the specification and that plan alone, with small ngspice checks of a rebuilt core.
+The plan as changed after the first transistor-level runs (the devtank architecture document, with the padding MIM, the 10x coupling capacitor and the 2.2 and 2.6 mA tail) was reviewed again from the specification and that plan alone, with small ngspice checks of a rebuilt core.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The plan as changed after the first transistor-level runs (doc/architecture.md, 
    * - R4
      - The gates settle with about 20 us, so after enable or a band change the frequency drifts by up to 6.6 MHz over about 100 us.
      - Risk without a shown failure (band search)
-     - The band search must count only after about 100 us, or allow that error; recorded in doc/architecture.md and in the band search's pending entry.
+     - The band search must count only after about 100 us, or allow that error; recorded in the architecture document (Notes for the band search) and in the band search's pending entry.
      - none until the band search is built
      - Pending (signoff/pending).
    * - R5
