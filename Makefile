@@ -17,18 +17,21 @@ $(VENV)/done: requirements.txt
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+TABLES := build/tables/ss_hot.npz
+
 tables: $(VENV)/done
 	$(PY) -m devtank.tables
 
-size: $(VENV)/done
-	@test -f build/tables/ss_hot.npz || $(MAKE) tables
+$(TABLES): | $(VENV)/done
+	$(PY) -m devtank.tables
+
+size: $(TABLES)
 	$(PY) -m devtank.size
 
 sim: $(VENV)/done
 	$(PY) -m devtank.sim --corner $(CORNER) --band $(BAND) $(SIM_OPTIONS)
 
-test: $(VENV)/done
-	@test -f build/tables/ss_hot.npz || $(MAKE) tables
+test: $(TABLES)
 	$(PY) -m pytest -v tests
 
 signoff: $(VENV)/done

@@ -71,9 +71,9 @@ while run < 28
   * The gates float on Cc for microseconds, so in 25 ns their mean settles away from vvar by
   * the varactor's rectification. A first pass measures that offset over 20 whole cycles,
   * and the second starts with the opposite charge (about 8.2 pF of gate capacitance).
+  alter @icorrectp[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
+  alter @icorrectn[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
   if run lt 26
-    alter @icorrectp[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
-    alter @icorrectn[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
     tran 5p $&stop $&start 5p
     let difference = v(xdut.tp) - v(xdut.tn)
     meas tran first when difference=0 rise=1 td=15n
@@ -86,10 +86,6 @@ while run < 28
     alter @icorrectp[pulse] = [ 0 $&correctp 0 0.1n 0.1n 0.9n 1 ]
     alter @icorrectn[pulse] = [ 0 $&correctn 0 0.1n 0.1n 0.9n 1 ]
     destroy
-  end
-  if run ge 26
-    alter @icorrectp[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
-    alter @icorrectn[pulse] = [ 0 0 0 0.1n 0.1n 0.9n 1 ]
   end
   tran 5p $&stop $&start 5p
 

@@ -3,21 +3,29 @@
 import argparse
 import sys
 import time
-
+import tomllib
 from dataclasses import replace
 
 from devtank import measure, spice
 from devtank.corners import corner
 
-LEAVES = ("circuits/inductor.spice", "circuits/vco_core.spice", "circuits/bias.spice", "circuits/buffer.spice")
+CONFIGURATION = spice.ROOT / "signoff" / "devtank.toml"
 BENCHES = {"tune": measure.tune, "startup": measure.startup}
 SHORT_NAMES = {"ss": "ss_hot", "ff": "ff_hot"}
+
+
+def leaves():
+    """Schematics of the leaf cells, as the sign-off configuration lists them."""
+    cells = tomllib.loads(CONFIGURATION.read_text()).get("cell", [])
+    if not cells:
+        raise OSError(f"{CONFIGURATION} lists no [[cell]]")
+    return [spice.ROOT / cell["schematic"] for cell in cells]
 
 
 def deck(each, bench="tune"):
     """A bench with the corner's models and the leaf cells."""
     title, body = (spice.ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    includes = "".join(f".include {spice.ROOT / leaf}\n" for leaf in LEAVES)
+    includes = "".join(f".include {leaf}\n" for leaf in leaves())
     return f"{title}\n{spice.header(each)}{includes}{body}"
 
 

@@ -5,9 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from devtank.corners import kit_models
+from devtank.corners import ROOT, kit_models
 
-ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
              f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
