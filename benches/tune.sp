@@ -24,8 +24,8 @@ cloadn outn 0 150f
 ikick xdut.tp xdut.tn pulse(0 400u 0.2n 20p 20p 200p 1)
 
 * gate charge correction, set per tuning point from a first pass
-icorrectp 0 xdut.xcore.xvar.gp pulse(0 0 0 0.1n 0.1n 0.9n 1)
-icorrectn 0 xdut.xcore.xvar.gn pulse(0 0 0 0.1n 0.1n 0.9n 1)
+icorrectp 0 xdut.xcore.gp pulse(0 0 0 0.1n 0.1n 0.9n 1)
+icorrectn 0 xdut.xcore.gn pulse(0 0 0 0.1n 0.1n 0.9n 1)
 
 .option method=gear
 .control
@@ -78,8 +78,8 @@ while run < 28
     let difference = v(xdut.tp) - v(xdut.tn)
     meas tran first when difference=0 rise=1 td=15n
     meas tran last when difference=0 rise=20 td=15n
-    meas tran meanp avg v(xdut.xcore.xvar.gp) from=$&first to=$&last
-    meas tran meann avg v(xdut.xcore.xvar.gn) from=$&first to=$&last
+    meas tran meanp avg v(xdut.xcore.gp) from=$&first to=$&last
+    meas tran meann avg v(xdut.xcore.gn) from=$&first to=$&last
     meas tran meanvar avg v(xdut.vvar) from=$&first to=$&last
     let correctp = (meanvar - meanp) * 8.2p / 1n
     let correctn = (meanvar - meann) * 8.2p / 1n
@@ -96,17 +96,17 @@ while run < 28
   let band = v(band)
   let en = v(en)
   let idd = -i(vsupply)
-  let gp = v(xdut.xcore.xvar.gp)
-  let gn = v(xdut.xcore.xvar.gn)
+  let gp = v(xdut.xcore.gp)
+  let gn = v(xdut.xcore.gn)
   let vvar = v(xdut.vvar)
 
   * worst terminal voltage of any core device, as a running elementwise maximum
   let tail = v(xdut.xcore.tail)
-  let sp = v(xdut.xcore.xswitch.sp)
-  let sn = v(xdut.xcore.xswitch.sn)
-  let gsw = v(xdut.xcore.xswitch.gsw)
-  let main = v(xdut.xcore.xtail.main)
-  let extra = v(xdut.xcore.xtail.extra)
+  let sp = v(xdut.xcore.sp)
+  let sn = v(xdut.xcore.sn)
+  let gsw = v(xdut.xcore.gsw)
+  let main = v(xdut.xcore.main)
+  let extra = v(xdut.xcore.extra)
   let cascode = v(xdut.vbc)
   let stress = abs(tp - tail)
   let across = abs(tn - tail)

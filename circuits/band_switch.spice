@@ -1,14 +1,10 @@
 * Band switch
 
-.subckt band_switch tp tn band vmid vdd vss
+.subckt band_switch tp tn sp sn gsw band vmid vdd vss
 
 * switched capacitors, on minus off sets the band step
 xcsp1 tp sp sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xcsn1 tn sn sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
-
-* estimated bottom-plate capacitance of the switched plates, removed once drawn
-cplatep sp vss 4.4f
-cplaten sn vss 4.4f
 
 * switch, wide for at most 11 Ohm on at ss, 1.71 V, 85 C
 xsw sp gsw sn vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50 ad=29.0 as=29.0 pd=229.0 ps=229.0

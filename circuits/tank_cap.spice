@@ -7,8 +7,4 @@
 xcfixa tp tn sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 xcfixb tn tp sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 
-* estimated bottom-plate capacitance, one plate on each node, removed once drawn
-cplatep tp vss 2.3f
-cplaten tn vss 2.3f
-
 .ends tank_cap

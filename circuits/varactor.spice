@@ -1,6 +1,6 @@
 * Coupled varactor pair
 
-.subckt varactor tp tn vtune vvar vss
+.subckt varactor tp tn gp gn vtune vvar vss
 
 * coupling, ten times the varactor's largest capacitance so the gate carries most of the swing
 xccp1 tp gp sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
@@ -47,8 +47,10 @@ xrfn10 fn9 fn10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrfn11 fn10 fn11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrfn12 fn11 vvar vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* estimated bottom-plate capacitance of the coupling plates (met3 to substrate), removed once drawn
-cplatep gp vss 71f
-cplaten gn vss 71f
+* tuning pin bypass, one plate each side
+* The varactor channels pump second-harmonic charge into vtune. About 3.6 pF holds the ripple
+* within a few mV behind a 1 kOhm loop-filter resistor.
+xbypassp vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends varactor

@@ -10,9 +10,9 @@
 .subckt vco_core tp tn vtune vvar band vmid vbn vbc vdd vss
 
 xpair tp tn tail vss xcpair
-xvar tp tn vtune vvar vss varactor
-xswitch tp tn band vmid vdd vss band_switch
+xvar tp tn gp gn vtune vvar vss varactor
+xswitch tp tn sp sn gsw band vmid vdd vss band_switch
 xfixed tp tn vss tank_cap
-xtail tail band vbn vbc vss tail
+xtail tail main extra band vbn vbc vss tail
 
 .ends vco_core
