@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 BAND ?= both
-SIM_OPTIONS := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(PASSIVES),--passives $(PASSIVES))
+SIM_OPTIONS := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(PASSIVES),--passives $(PASSIVES)) $(if $(EXTRACTED),--extracted)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables size sim test signoff check layout extract model datasheet clean
@@ -34,7 +34,25 @@ sim: $(VENV)/done
 test: $(TABLES)
 	$(PY) -m pytest -v tests
 
-signoff: $(VENV)/done
+GDS := build/layout/vco_core.gds
+
+layout: $(VENV)/done
+	$(PY) layout/vco_core.py
+
+$(GDS): $(wildcard layout/*.py) | $(VENV)/done
+	$(PY) layout/vco_core.py
+
+MERGED := build/layout/vco_core_merged.spice
+
+extract: $(GDS)
+	signoff extract signoff/vco_core.toml vco_core
+	$(PY) layout/fingers.py build/extracted/vco_core.spice $(MERGED)
+
+$(MERGED): $(GDS)
+	signoff extract signoff/vco_core.toml vco_core
+	$(PY) layout/fingers.py build/extracted/vco_core.spice $(MERGED)
+
+signoff: $(GDS) $(MERGED)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -43,7 +61,7 @@ signoff: $(VENV)/done
 
 check: test signoff
 
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -30,6 +30,11 @@ icorrectn 0 xdut.xcore.gn pulse(0 0 0 0.1n 0.1n 0.9n 1)
 .option method=gear
 .control
 set num_threads=1
+
+* time step of the measured pass
+* Gear at 5 ps reads these frequencies about 0.15% slow. Halving the chosen step moves no band
+* figure by more than 1 MHz.
+let timestep = 1.25e-12
 let supply = @vsupply[dc]
 shell rm -f tune.raw
 set appendwrite
@@ -87,7 +92,7 @@ while run < 28
     alter @icorrectn[pulse] = [ 0 $&correctn 0 0.1n 0.1n 0.9n 1 ]
     destroy
   end
-  tran 5p $&stop $&start 5p
+  tran $&timestep $&stop $&start $&timestep
 
   * tank, pins and supply
   let tp = v(xdut.tp)
@@ -100,7 +105,9 @@ while run < 28
   let gn = v(xdut.xcore.gn)
   let vvar = v(xdut.vvar)
 
-  * worst terminal voltage of any core device, as a running elementwise maximum
+  * worst terminal voltage of each core device group, as running elementwise maxima
+  * pair: drain-source and drain-gate; varactors: gate to channel; band switch: gate to either
+  * end and across; tail: the cascodes' drain-source, gate-source and gate-drain
   let tail = v(xdut.xcore.tail)
   let sp = v(xdut.xcore.sp)
   let sn = v(xdut.xcore.sn)
@@ -108,31 +115,28 @@ while run < 28
   let main = v(xdut.xcore.main)
   let extra = v(xdut.xcore.extra)
   let cascode = v(xdut.vbc)
-  let stress = abs(tp - tail)
+  let stress_pair = abs(tp - tail)
   let across = abs(tn - tail)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_pair = (stress_pair + across + abs(stress_pair - across)) / 2
   let across = abs(tp - tn)
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = abs(gp - vtune)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_pair = (stress_pair + across + abs(stress_pair - across)) / 2
+  let stress_varactor = abs(gp - vtune)
   let across = abs(gn - vtune)
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = abs(gsw - sp)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_varactor = (stress_varactor + across + abs(stress_varactor - across)) / 2
+  let stress_switch = abs(gsw - sp)
   let across = abs(gsw - sn)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_switch = (stress_switch + across + abs(stress_switch - across)) / 2
   let across = abs(sp - sn)
-  let stress = (stress + across + abs(stress - across)) / 2
-  let across = abs(tail - main)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_switch = (stress_switch + across + abs(stress_switch - across)) / 2
+  let stress_tail = abs(tail - main)
   let across = abs(cascode - main)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
   let across = abs(tail - extra)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
   let across = abs(tail - cascode)
-  let stress = (stress + across + abs(stress - across)) / 2
+  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
 
-  write tune.raw time tp tn outp outn vtune band en idd stress gp gn vvar
+  write tune.raw time tp tn outp outn vtune band en idd stress_pair stress_varactor stress_switch stress_tail gp gn vvar
   destroy
   let run = run + 1
 end

@@ -23,7 +23,9 @@ STARTUP_MIN_AMPLITUDE = 0.2
 STARTUP_SETTLED = 0.02
 STARTUP_FRACTION = 0.9
 SPECTRUM_OVERSAMPLING = 64
-TUNE_VECTORS = ("time", "tp", "tn", "outp", "outn", "vtune", "band", "en", "idd", "stress", "gp", "gn", "vvar")
+STRESS_GROUPS = ("pair", "varactor", "switch", "tail")
+TUNE_VECTORS = ("time", "tp", "tn", "outp", "outn", "vtune", "band", "en", "idd", "gp", "gn", "vvar",
+                *(f"stress_{group}" for group in STRESS_GROUPS))
 
 
 class MeasureError(RuntimeError):
@@ -261,7 +263,7 @@ def classify(plots, path):
     for number, plot in enumerate(plots, 1):
         where = f"{path} plot {number}"
         wave = vectors(plot, TUNE_VECTORS, where)
-        stress.append(float(np.max(wave["stress"])))
+        stress.append({group: float(np.max(wave[f"stress_{group}"])) for group in STRESS_GROUPS})
         en = wave["en"]
         if en[-1] <= 0:
             raise MeasureError(f"{where}: en ends low ({en[-1]:g} V), so the band level is unknown")
@@ -325,7 +327,9 @@ def tune_figures(points, changes, stress):
     # Pick the amplitude, stress and current figures
     figures["amp_min_v"] = lowest(point.amplitude for point in points)
     figures["amp_max_v"] = highest(point.amplitude for point in points)
-    figures["stress_max_v"] = highest(stress)
+    figures["stress_max_v"] = highest(value for run in stress for value in run.values())
+    for group in STRESS_GROUPS:
+        figures[f"stress_{group}_v"] = highest(run[group] for run in stress)
     figures["out_amp_min_v"] = lowest(point.output_amplitude for point in points)
     figures["idd_ma"] = highest(point.current for point in points) * 1e3
 

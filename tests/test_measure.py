@@ -40,7 +40,11 @@ TUNE_FIGURES = {
     "kvco_mhz_v": (460, 2),                  # the 46 MHz fall from 1.3 to 1.4 V in the low band
     "amp_min_v": (0.62, 0.0062),
     "amp_max_v": (1.20, 0.012),
-    "stress_max_v": (1.93, 1e-4),            # the enable-edge run, above every tuning point
+    "stress_max_v": (1.93, 1e-4),            # the band switch in the enable-edge run, above every tuning point
+    "stress_pair_v": (1.82, 1e-4),           # the pair at one tuning point, under the band switch's peak
+    "stress_varactor_v": (1.65, 1e-4),
+    "stress_switch_v": (1.93, 1e-4),
+    "stress_tail_v": (1.10, 1e-4),           # the tuning points, above the 1.0 V of the other runs
     "out_amp_min_v": (0.26, 0.0026),
     "idd_ma": (4.93, 1e-3),
     "band_change_error_pct": (0.4, 0.02),    # against the low band, the band changed to
@@ -129,7 +133,7 @@ def garble_points(source, target):
 
 
 def garble_count(source, target):
-    target.write_bytes(source.read_bytes().replace(b"No. Variables: 13", b"No. Variables: l3", 1))
+    target.write_bytes(source.read_bytes().replace(b"No. Variables: 16", b"No. Variables: l6", 1))
 
 
 def garble_variable(source, target):

@@ -1,4 +1,4 @@
-Tune test input: enable edge in the high band with a stress peak of 1.93 V
+Tune test input: enable edge in the high band with a band switch stress peak of 1.93 V
 vtp tp 0 sin(0.9 0.45 2.37e9)
 btn tn 0 v = 1.8 - v(tp)
 voutp outp 0 sin(0.7 0.2 2.37e9)
@@ -9,7 +9,10 @@ ven en 0 pwl(0 0 2n 0 2.1n 1.8)
 vvar vvar 0 dc 1.55
 vgp gp 0 dc 1.55
 vgn gn 0 dc 1.55
-vstress stress 0 pwl(0 0 2n 0 12n 1.93 30n 1.93)
+vstress_switch stress_switch 0 pwl(0 0 2n 0 12n 1.93 30n 1.93)
+vstress_pair stress_pair 0 dc 1.5
+vstress_varactor stress_varactor 0 dc 1.6
+vstress_tail stress_tail 0 dc 1.0
 vdd vdd 0 dc 1.8
 iload vdd 0 dc 4m
 
@@ -18,7 +21,7 @@ set num_threads=1
 set appendwrite
 tran 4p 30n 0 4p
 let idd = -i(vdd)
-write tune.raw time tp tn outp outn vtune band en idd stress gp gn vvar
+write tune.raw time tp tn outp outn vtune band en idd gp gn vvar stress_pair stress_varactor stress_switch stress_tail
 .endc
 
 .end

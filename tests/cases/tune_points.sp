@@ -12,7 +12,10 @@ ven en 0 dc 1.8
 vvar vvar 0 dc 1.55
 vgp gp 0 dc 1.551
 vgn gn 0 dc 1.549
-vstress stress 0 dc 1.7
+vstress_pair stress_pair 0 dc 1.7
+vstress_varactor stress_varactor 0 dc 1.65
+vstress_switch stress_switch 0 dc 1.75
+vstress_tail stress_tail 0 dc 1.1
 vdd vdd 0 dc 1.8
 iload vdd 0 dc 4m
 
@@ -22,7 +25,7 @@ set appendwrite
 
 * Point table: tuning voltage (V), band, frequency (GHz), tank and output amplitude (V peak
 * differential), supply current (mA), gate offsets above (gp) and below (gn) vvar (mV) and
-* stress (V). compose reads "-1 -1" as one sum, so the gn offsets are given as magnitudes.
+* the pair's stress (V). compose reads "-1 -1" as one sum, so the gn offsets are given as magnitudes.
 compose vtunes values 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4
 + 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
 compose bands values 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -58,10 +61,10 @@ while k < 26
   alter iload dc = $&iset
   alter vgp dc = $&gpv
   alter vgn dc = $&gnv
-  alter vstress dc = $&st
+  alter vstress_pair dc = $&st
   tran 4p 14n 2n 4p
   let idd = -i(vdd)
-  write tune.raw time tp tn outp outn vtune band en idd stress gp gn vvar
+  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar stress_pair stress_varactor stress_switch stress_tail
   let k = k + 1
 end
 .endc
