@@ -25,7 +25,7 @@ BUS = (2.5, 4.2)
 
 # Capacitors and rails
 SWITCHED = 13.3
-FIXED = 8.6
+FIXED = 7.4
 SWITCHED_Y = SWITCH_BASE + (2 * HALF + HALF_GAP) / 2 - SWITCHED / 2
 FIXED_Y = 75.0
 RAIL = (10.0, 14.0)
