@@ -47,10 +47,19 @@ xrfn10 fn9 fn10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrfn11 fn10 fn11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrfn12 fn11 vvar vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* tuning pin bypass, one plate each side
-* The varactor channels pump second-harmonic charge into vtune. About 3.6 pF holds the ripple
-* within a few mV behind a 1 kOhm loop-filter resistor.
-xbypassp vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xbypassn vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* tuning pin bypass, five plates each side
+* The two varactor channels pump about 8 mA peak of second-harmonic current into vtune. About
+* 18 pF holds the pin's ripple within 10 mV peak to peak behind a 1 kOhm loop-filter resistor,
+* where 3.6 pF left 21 to 36 mV on the extracted core.
+xbypassp1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassp2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassp3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassp4 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassp5 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn4 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xbypassn5 vtune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends varactor

@@ -198,6 +198,7 @@ class Point:
     output_amplitude: float
     current: float
     gate_offset: float
+    ripple: float
 
     @property
     def key(self):
@@ -237,7 +238,8 @@ def measure_point(wave, where):
     offsets = [time_mean(t[whole], (wave[gate] - wave["vvar"])[window][whole]) for gate in ("gp", "gn")]
     band = int(time_mean(time, wave["band"]) > level / 2)
     vtune = round(time_mean(time, wave["vtune"]), 2)
-    return Point(band, vtune, frequency, tank.amplitude, output.amplitude, current, largest_magnitude(offsets))
+    ripple = float(np.ptp(wave["vtune"][window]))
+    return Point(band, vtune, frequency, tank.amplitude, output.amplitude, current, largest_magnitude(offsets), ripple)
 
 
 def measure_band_change(wave, where):
@@ -352,6 +354,7 @@ def tune_figures(points, changes, stress):
         figures["band_change_error_pct"] = highest(errors)
 
     figures["gate_offset_mv"] = largest_magnitude(point.gate_offset for point in points) * 1e3
+    figures["vtune_ripple_mv"] = highest(point.ripple for point in points) * 1e3
     return figures, problems
 
 

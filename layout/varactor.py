@@ -25,6 +25,9 @@ PLATE_Y = 62.0
 BYPASS = 30.0
 BYPASS_X = 31.6
 BYPASS_Y = 6.0
+COLUMN_X = 63.0
+COLUMN_Y = 52.0
+COLUMN_PLATES = 4
 LANDING_HEIGHT = 6.0
 LANDING_Y = (120.0, 160.0, 200.0)
 
@@ -169,6 +172,21 @@ def right_half(cell):
     rect(cell, "met3", VVAR_SPINE[0], 0.0, VVAR_SPINE[1], vvar_end[3])
     ports["vvar"] = ("met3", rect(cell, "met3", VVAR_SPINE[1] - 2.0, 0.0, VVAR_SPINE[1], 2.0))
     rect(cell, "met3", 0.0, VVAR_TRACK[0], VVAR_SPINE[1], VVAR_TRACK[1])
+
+    # Stack the rest of the bypass between the coupling plates and the feed
+    # The plates start above the vvar track and keep 1.2 um of met3 from it and from the coupling column.
+    tops, tabs = [], []
+    for index in range(COLUMN_PLATES):
+        top, tab, _ = mim(cell, COLUMN_X, COLUMN_Y + index * (BYPASS + PLATE_GAP), BYPASS, BYPASS, "right")
+        tops.append(top)
+        tabs.append(tab)
+
+    # Join their tops to the first bypass on met4, and their bottoms to the feed ring
+    rect(cell, "met4", bypass_top[2] - 2.0, bypass_top[3] - 12.0, tops[0][0] + 1.0, bypass_top[3] - 2.0)
+    rect(cell, "met4", tops[0][0], bypass_top[3] - 12.0, tops[0][0] + 1.0, tops[-1][3])
+    rect(cell, "met3", tabs[0][0], tabs[0][1], tabs[0][2], tabs[-1][3])
+    for tab in tabs:
+        via(cell, tab[0] + 0.05, tab[1] + 2.0, tab[2] + 0.05, tab[1] + 4.0, "met1", "met3")
     return ports
 
 

@@ -49,6 +49,7 @@ TUNE_FIGURES = {
     "idd_ma": (4.93, 1e-3),
     "band_change_error_pct": (0.4, 0.02),    # against the low band, the band changed to
     "gate_offset_mv": (7.5, 0.01),           # gn 7.5 mV below vvar outweighs gp 5 mV above
+    "vtune_ripple_mv": (6.0, 0.05),          # 6 mV peak to peak at 4.8 GHz on the low band at 1.4 V
 }
 T90_NS = 8 * math.log(10)
 

@@ -6,7 +6,7 @@ vtp tp 0 sin(0.9 0.4 2.4e9)
 btn tn 0 v = 1.8 - v(tp)
 voutp outp 0 sin(0.7 0.2 2.4e9 0 0 90)
 boutn outn 0 v = 1.4 - v(outp)
-vtune vtune 0 dc 0.4
+vtune vtune 0 sin(0.4 0 4.8e9)
 vband band 0 dc 0
 ven en 0 dc 1.8
 vvar vvar 0 dc 1.55
@@ -25,7 +25,7 @@ set appendwrite
 
 * Point table: tuning voltage (V), band, frequency (GHz), tank and output amplitude (V peak
 * differential), supply current (mA), gate offsets above (gp) and below (gn) vvar (mV) and
-* the pair's stress (V). compose reads "-1 -1" as one sum, so the gn offsets are given as magnitudes.
+* the pair's stress (V), and the vtune ripple peak to peak (mV). compose reads "-1 -1" as one sum, so the gn offsets are given as magnitudes.
 compose vtunes values 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4
 + 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
 compose bands values 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -39,6 +39,7 @@ compose idds values 4.20 4.15 4.10 4.05 4.00 3.95 3.90 3.85 4.93 3.75 3.70 3.65 
 + 4.00 4.05 4.10 4.15 4.20 4.25 4.30 4.35 4.40 4.45 4.50 4.55 4.60
 compose gpoffs values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 5 1 1 1 1 1 1 1 1 1 1
 compose gnlows values 1 1 1 1 7.5 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose ripples values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 6 0 0
 compose stresses values 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.82
 + 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70 1.70
 
@@ -54,7 +55,8 @@ while k < 26
   let gpv = 1.55 + 1e-3 * gpoffs[k]
   let gnv = 1.55 - 1e-3 * gnlows[k]
   let st = stresses[k]
-  alter vtune dc = $&vt
+  let ripple = 0.5e-3 * ripples[k]
+  alter @vtune[sin] = [ $&vt $&ripple 4.8e9 ]
   alter vband dc = $&bandv
   alter @vtp[sin] = [ 0.9 $&a $&f ]
   alter @voutp[sin] = [ 0.7 $&o $&f 0 0 90 ]

@@ -37,3 +37,33 @@ When the estimated bottom-plate loads were added, the fixed capacitor's block re
 ## The lumped feed resistor loaded the varactor gates
 
 The kit's res_high_po model puts half of the body's poly capacitance at each terminal, so one 2.4 MOhm body put 41.5 fF directly on each varactor gate, which the distributed line on silicon does not. Each feed is now twelve segments of 200 um.
+
+## The tuning pin rippled by tens of millivolts
+
+The two varactor channels sit on vtune, and their charge moves at twice the tank frequency, in phase with each other. With only 20 fF of wire behind the bench's 1 kOhm source, vtune swung by up to 0.26 V peak to peak (schematic tune bench, ff_cold, high band, 1.2 V). A first bypass of 3.6 pF inside the core still left 21 to 36 mV on the extracted core (tune bench, 1.25 ps step, `python -m devtank.sim --extracted` at the five corners), because the pumped current is about 8 mA peak. The bypass is now ten 30 um MIM plates (18 pF), five on each side of the core, and the tune bench prints the ripple as vtune_ripple_mv.
+
+## A 5 ps and a 2.5 ps step read the frequency low
+
+Gear integration loses phase at every step, so the tank reads slow by an amount that falls with the square of the step. On the schematic (`python -m devtank.sim --corner ff_hot --step N`, and the same at ss_hot), halving the step from 5 to 2.5 ps raised the top of the high band by 5.9 MHz, and from 2.5 to 1.25 ps by a further 1.6 MHz. From 1.25 to 0.625 ps no band figure moved by more than 0.40 MHz, so the tune bench and the core bench measure at 1.25 ps. The first pass of each tuning point, which measures only the gates' mean, stays at 5 ps.
+
+## Probes two levels down were lost on the extracted core
+
+The tune bench probed the varactor gates and the switch and tail nodes as xdut.xcore.xvar.gp and so on. The sign-off renames a probe into an extracted cell only where the deck instantiates that cell itself, and the deck reaches vco_core through devtank_vco, so the probes would have named nets that no longer exist. The probed nets (gp, gn, sp, sn, gsw, tail, main, extra) are now nets of vco_core itself, passed to its blocks as ports, and they keep their names in the extraction.
+
+## The off current was read while the tail node was still charging
+
+The first bias deck measured the tail current 70 ns after en fell and read -1.36 uA at ss_hot. That current is the tail node charging up through the off pair, which takes several hundred nanoseconds at -40 C (1.05 uA at ss, -40 C, 1.89 V, 270 ns after the edge). The deck now reads the tail and buffer currents 1.8 us after en falls, where they are 7 and 5 nA (tt).
+
+## The pair's end dummies had to be in the schematic
+
+The LVS drops a dummy only when its drain, gate and source are all one net. The pair's end dummies share their inner diffusion with a tp drain column, so they remain devices with a drain on tp, and the schematic carries them as xdummy (gate, source and body on vss). The tail's current-row dummies have every terminal on vss and are dropped. The pair row puts both end dummies on tp, which loads tp with about 2 fF more junction capacitance than tn.
+
+## The drawn core ran 9% slower than its schematic
+
+The first extraction of the drawn core put the top of the high band at 2.523 GHz at ss_hot against 2.762 GHz for the schematic (core bench, `signoff sim signoff/vco_core.toml core --corner ss_hot`, with and without `--schematic`). With every wiring capacitor taken out of the extracted netlist the same run gives 2.780 GHz, so the devices themselves are not the cause. Each varactor gate carries 88 fF to vss (mostly the coupling plates' met3 bottom plate over the substrate) and 27 fF to vtune, and each tank line carries 46 fF to vss and 18 fF to the other. Near 1.6 V tuning the varactor sits at its smallest capacitance, so a gate load is seen almost whole at the tank. The tune bench on the extraction gave 1.985 to 2.516 GHz at ss_hot and 2.129 to 2.682 GHz at ff_hot. Because the wiring does not move with the cap corner, replacing fixed MIM with it narrows the spread, and the fixed plates were cut from 8.6 to 7.4 um (0.31 to 0.23 pF). The extracted tune runs then give 2.080 to 2.696 GHz at ss_hot and 2.219 to 2.849 GHz at ff_hot.
+
+Magic also counts the met4 that covers each MIM as met4-to-met3 capacitance on top of the MIM model, 357 fF across each coupling column and about 6 fF across each fixed plate. Across the coupling plates it is in parallel with 7.8 pF and moves the top of the band by 1.7 MHz (the same core run with only those capacitors taken out).
+
+## Per-finger devices made the extracted core six times slower
+
+Magic writes every gate stripe as a device of its own, 215 in the core, and ngspice evaluates each one. One core bench run took 45 s on the extraction against 7.5 s with each set of parallel fingers merged into one device with nf, and the two give 2.5244 and 2.5237 GHz at ss_hot. The whole tune bench would have taken more than 20 minutes a corner. `make extract` therefore writes Magic's netlist with the fingers merged (layout/fingers.py, which keeps every wiring capacitor), and signoff/devtank.toml names it as the extraction that the sign-off checks against the schematic and simulates. The core's own configuration simulates Magic's netlist unmerged.
