@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit was drawn, and the changed plan (the devtank architecture document) once more after the first transistor-level runs. Each finding below names its failing case, its severity, the fix (or the reason for none), the test or run that covers it and that run's result. Results come from the schematic runs of ``signoff run signoff/devtank.toml`` at the five corners unless the row says otherwise.
+The plan was reviewed twice before the first circuit was drawn, and the changed plan (the devtank architecture document) once more after the first transistor-level runs. Each finding below names its failing case, its severity, the fix (or the reason for none), the test or run that covers it and that run's result. Results come from the latest run of ``signoff run signoff/devtank.toml`` at the five corners, with vco_core simulated from its extraction, unless the row says otherwise.
 
 First review of the plan
 ------------------------
@@ -21,25 +21,25 @@ First review of the plan
      - Binding row (tank_amplitude)
      - Larger inductor and a band-switched tail leg.
      - tune, amp_min_v at five corners
-     - Met: 1.170 V least (ss_hot).
+     - Met: 1.182 V least (ss_hot).
    * - 2
      - With the body at vss and the sources at vtune the varactor's threshold rises with tuning; a C-V table at a fixed body reads Kvco 20% low.
      - Binding row (kvco)
      - C-V table as wired (body at vss, sources at vtune, coupling applied in make size); vvar from nfet diodes.
      - make tables, make size; tune, kvco_mhz_v at five corners
-     - Met: 556 MHz/V largest (ff_cold).
+     - Met: 517 MHz/V largest (ff_cold).
    * - 3
      - The MIM's 12% corner spread eats a 50 MHz overlap planned at typical.
      - Binding row (band_overlap)
      - 120 MHz or more of overlap at typical; every corner sets res and cap with its process.
      - tune, overlap_mhz at five corners
-     - Met: 97 MHz least (ss_hot).
+     - Met: 100 MHz least (ss_hot).
    * - 4
      - A tuning staircase under-reads Kvco about 0.89 times; 200 kOhm switch feeds settle in microseconds.
      - Binding row (kvco); band search
      - Each tuning point is a transient of its own; 20 kOhm switch feeds.
      - tune, band-change run, row band_change_settling (frequency 50 ns after the edge within 1%)
-     - Met: 0.112% largest (ss_hot).
+     - Met: 0.146% largest (ss_hot).
    * - 5
      - A t90 taken against the final amplitude passes an oscillator that dies or never settles.
      - Binding row (startup_time)
@@ -51,25 +51,25 @@ First review of the plan
      - Binding row (output)
      - 0.6 mA per follower.
      - tune, out_amp_min_v at five corners; idd_ma at tt
-     - Met: 0.628 V least (ss_cold); 4.26 mA at tt.
+     - Met: 0.616 V least (ss_cold); 4.26 mA at tt.
    * - 7
      - The 1 uA kick decays in about 1 ns while a slow bias brings up the tail, so the start-up measures the simulator.
      - Binding row (startup_time)
      - Tail past critical gm within 3 ns: a 200 uA branch and a kick capacitor on vbn.
-     - benches/blocks/blocks.py (en edge to 90% tail current); startup at five corners and 10 mismatch samples
-     - Met: 0.8 to 0.9 ns to 90% tail current; t90 10.8 ns largest (ss_hot), 8.0 ns largest of the samples.
+     - bias, row tail_enable (en edge to 90% tail current); startup at five corners and 10 mismatch samples
+     - Met: 0.71 to 0.91 ns to 90% tail current; t90 8.8 ns largest (ss_hot), 7.2 ns largest of the samples.
    * - 8
      - The ledger did not close: 0.947 pF with 5 nH put the band bottom at 2.31 GHz.
      - Binding rows (band_bottom, band_top)
      - The ledger is printed by make size; see finding 11 for what the ledger showed.
      - make size; tune, f_low_ghz and f_high_ghz at five corners
-     - Met: 2.215 GHz (ff_hot) and 2.672 GHz (ss_hot).
+     - Met: 2.220 GHz (ff_hot) and 2.695 GHz (ss_hot).
    * - 9
      - At a 0.8 V amplitude floor the large-signal Kvco reaches 600 to 690 MHz/V; a second varactor bias above 1.55 V passes 2.0 V.
      - Binding row (kvco)
      - At least 1.0 V of amplitude at high-band mid-tuning; no bias above vvar.
      - make size (Kvco against tuning); tune, kvco_mhz_v and amp_min_v
-     - Met: 556 MHz/V largest; the high band holds 1.21 V or more at every corner, and 1.39 V or more at 1.0 V.
+     - Met: 517 MHz/V largest; the high band holds 1.26 V or more at every corner, and 1.38 V or more at 1.0 V.
    * - 10
      - Leeson's estimate with the unloaded Q is 3 dB optimistic.
      - Stretch row (phase_noise)
@@ -95,13 +95,13 @@ Second review of the plan
      - Binding row (kvco)
      - Each point starts from the operating point (tank at vdd, gates at vvar) with a differential current kick. The rectification offset that builds up during the run (up to 12 mV at tt) is measured in a first pass and cancelled by a charge injected at the start of the second.
      - tune, row gate_settling (gate mean within 3 mV of vvar over whole cycles of the last 10 ns)
-     - Met: 1.16 mV largest (ff_cold).
+     - Met: 1.63 mV largest (ss_cold).
    * - S2
      - Splitting the varactor at 1.55 and 1.25 V raises the peak Kvco to about 700 MHz/V.
      - Binding row (kvco)
      - The split is dropped. The coupling capacitor is ten times the varactor's largest capacitance, and the amplitude at high-band mid-tuning (1.0 V) is 1.39 V or more at every corner. The stress bounds and the ledger were rechecked by the tune runs and make size.
      - tune, kvco_mhz_v and stress_max_v at five corners
-     - Met: 556 MHz/V and 1.91 V largest.
+     - Met: 517 MHz/V and 1.92 V largest.
 
 Review of the changed plan
 --------------------------
@@ -123,7 +123,7 @@ The plan as changed after the first transistor-level runs (the devtank architect
      - Binding row (band_top, on the extracted core)
      - Estimated bottom-plate loads in the block schematics (71 fF on each varactor gate, 4.4 fF on each switch end, 2.3 fF on each tank node), removed once the core is drawn; band table rerun.
      - tune at five corners and four crossings
-     - Met on the schematic: 2.672 GHz at ss_hot. The extracted core is not drawn yet (signoff/pending).
+     - The estimates are gone now that the core is drawn. On the extraction the top of the high band is 2.695 GHz at ss_hot, after the fixed plates were cut to 7.4 um, recorded as the second attempt at band_top.
    * - R2
      - The lumped res_high_po model puts half of the feed's 83 fF of poly capacitance (41.5 fF) on each varactor gate, which the real distributed line does not; the silicon would run 0.9 to 2.2% higher than the simulation.
      - Risk without a shown failure
@@ -135,7 +135,7 @@ The plan as changed after the first transistor-level runs (the devtank architect
      - Risk without a shown failure
      - No change; the output row holds with three times its margin. The port table now gives the mean level from the transient (0.80 to 1.31 V).
      - tune, out_amp_min_v; mean of outp over the last 10 ns at five corners
-     - Met: 0.628 V least against 0.2 V.
+     - Met: 0.616 V least against 0.2 V.
    * - R4
      - The gates settle with about 20 us, so after enable or a band change the frequency drifts by up to 6.6 MHz over about 100 us.
      - Risk without a shown failure (band search)
@@ -150,3 +150,43 @@ The plan as changed after the first transistor-level runs (the devtank architect
      - Done.
 
 The same review reproduced the band table within 0.5 to 1.3%, the inductor's Q and loss, the stress bounds (1.91 V largest), the Kvco peak, the start-up time (8.5 ns at tt, 11.3 ns at ss_hot with a ramped tail) and the supply current (4.25 mA), and found the 0.1 V Kvco grid within 0.6% of a 25 mV sliding window.
+
+Review of the whole-circuit design
+----------------------------------
+
+The landed schematic design was read as at a design review: its netlists, benches, measurement code and sizing, and the waveforms of a full sign-off run. The findings on the block bench, the tuning pin, the time step and the stress are answered here. The two on the sizing print (make size against the netlists) and on the losses that averaging carries belong to the model, which is not built yet, and stay on the pending list. Results come from the run of ``signoff run signoff/devtank.toml`` with vco_core extracted (Magic, capacitance only) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 12
+     - The block bench kept its own limit table for a 2.5 and 2.9 mA tail and failed at every corner (tt: 2.177 and 2.568 mA), and nothing ran it.
+     - Design's own check (stale)
+     - The Python runner and its limits are gone. benches/bias.sp is a plain deck of the core, bias and buffer with the tank held at vdd, and rows of the design's own hold the tail current in each band within 5% of 2.6 and 2.2 mA (tail_current_low, tail_current_high), the enable edge to 90% of the tail current within 3 ns (tail_enable) and the tail and buffer current with en low under 1 uA (tail_off, buffer_off). ``python -m devtank.sim --bench bias`` runs it at the crossings.
+     - bias at five corners
+     - Met: 2.525 to 2.667 mA and 2.138 to 2.263 mA; 0.91 ns largest (ss_cold); 0.167 uA and 0.007 uA largest.
+   * - 13
+     - vtune rippled by up to 0.26 V peak to peak behind 1 kOhm with 20 fF of wire (ff_cold, high band, 1.2 V).
+     - Binding rows (band edges, Kvco), port definition
+     - A bypass of ten 30 um MIM plates (18 pF) from vtune to vss inside the core, drawn with it. A first bypass of 3.6 pF still left 21 to 36 mV on the extracted core. The row vtune_ripple (at most 10 mV peak to peak) holds it, and the README's port table states the pin's capacitance and ripple.
+     - tune at five corners, vtune_ripple_mv
+     - Met: 9.17 mV largest (ff_cold).
+   * - 14
+     - A 5 ps step reads the ff_hot band bottom 3.3 MHz low and the high band's top 7.4 MHz low.
+     - Binding rows (band edges, Kvco)
+     - The tune and core benches measure at 1.25 ps. The gate-offset pass of each tuning point stays at 5 ps.
+     - ``python -m devtank.sim --corner ff_hot --step N`` and the same at ss_hot, N = 5, 2.5, 1.25, 0.625 (schematic)
+     - From 2.5 to 1.25 ps the top of the high band moves 1.6 MHz (ff_hot), so 2.5 ps is not enough. From 1.25 to 0.625 ps no band figure moves by more than 0.40 MHz. One tune run takes about 4.5 minutes on the extraction.
+   * - 15
+     - The largest stress (1.914 V at ff_hot) was the band switch's gate to its ends, not the pair's drain to gate as the architecture document said.
+     - Documentation; binding row (device_stress)
+     - The tune bench keeps one stress trace for each device group and prints stress_pair_v, stress_varactor_v, stress_switch_v and stress_tail_v beside stress_max_v. The architecture document names the switch. The dip of the switch's ends below vss is their on-state swing (the switched capacitor's current through the switch's channel), which only a wider switch, with more off-state capacitance and a smaller band step, would shrink, so it stays.
+     - tune at five corners
+     - Met: 1.920 V largest (ff_cold), set by the band switch (gsw to an end); the pair reaches 1.840 V (ff_hot), the varactors 1.761 V (ss_cold) and the tail 1.583 V (ff_hot).

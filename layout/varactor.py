@@ -198,7 +198,7 @@ def mirrored(name):
 
 
 def draw(cell):
-    """Draw piece B into cell in core coordinates and return its landing shapes."""
+    """Draw the varactors, plates, feeds and bypass into cell in core coordinates and return the landings."""
     half = gdstk.Cell("varactor_half")
     ports = right_half(half)
     for polygon in half.polygons:

@@ -21,7 +21,7 @@ TP_RAIL = (-14.0, -10.0)
 TN_RAIL = (10.0, 14.0)
 RAIL_TOP = 206.0
 
-# Integration tracks
+# Tracks between the pieces
 VSS_BUS = (-2.5, -1.0)
 BAND_TRACK = (44.5, 45.5)
 

@@ -22,28 +22,39 @@ devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synth
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C). The core is not drawn yet, so no figure comes from an extracted layout, and the model that the last two rows need does not exist yet.
+Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). The model that the model row needs does not exist yet.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Lowest frequency of the low band | at most 2.25 GHz | 2.124 | 2.215 (ff_hot) | met, schematic |
-| Highest frequency of the high band | at least 2.65 GHz | 2.781 | 2.672 (ss_hot) | met, schematic |
-| Overlap of the bands | at least 50 MHz | 140 | 97 (ss_hot) | met, schematic |
-| Kvco, points 0.1 V apart | at most 600 MHz/V | 519 | 556 (ff_cold) | met, schematic |
-| Tank amplitude, differential | at least 0.5 V | 1.280 | 1.170 (ss_hot) | met, schematic |
-| Core device stress | at most 2.0 V | 1.823 | 1.914 (ff_hot) | met, schematic |
-| Buffered output amplitude, typical | at least 0.2 V | 0.642 | 0.642 (tt) | met, schematic |
-| Buffered output amplitude | at least 0.2 V | 0.642 | 0.628 (ss_cold) | met, schematic |
-| Start-up time to 90% | at most 50 ns | 8.6 | 10.8 (ss_hot) | met, schematic |
-| Start-up time, 10 mismatch samples | at most 50 ns | | 8.0 (tt, sample 10) | met, schematic |
-| Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | met, schematic |
-| Model amplitude against the extracted core | at most 15% | | | pending: the model is not built |
-| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | pending: the model is not built |
-| Third harmonic of the tank (stretch) | at most -25 dBc | -34.7 | -34.7 (tt) | met, schematic |
-| Band-change settling, 50 ns after the edge | at most 1% | 0.040 | 0.112 (ss_hot) | met, schematic |
-| Varactor gate mean against vvar | at most 3 mV | 0.35 | 1.16 (ff_cold) | met, schematic |
+| Row | Limit | tt | Worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| Lowest frequency of the low band | at most 2.25 GHz | 2.145 | 2.220 (ff_hot) | extracted layout | met |
+| Highest frequency of the high band | at least 2.65 GHz | 2.779 | 2.695 (ss_hot) | extracted layout | met |
+| Overlap of the bands | at least 50 MHz | 139 | 100 (ss_hot) | extracted layout | met |
+| Kvco, points 0.1 V apart | at most 600 MHz/V | 493 | 517 (ff_cold) | extracted layout | met |
+| Tank amplitude, differential | at least 0.5 V | 1.283 | 1.182 (ss_hot) | extracted layout | met |
+| Core device stress (band switch gate) | at most 2.0 V | 1.829 | 1.920 (ff_cold) | extracted layout | met |
+| Buffered output amplitude, typical | at least 0.2 V | 0.630 | 0.630 (tt) | extracted layout | met |
+| Buffered output amplitude | at least 0.2 V | 0.630 | 0.616 (ss_cold) | extracted layout | met |
+| Start-up time to 90% | at most 50 ns | 7.1 | 8.8 (ss_hot) | extracted layout | met |
+| Start-up time, 10 mismatch samples | at most 50 ns | | 7.2 (tt, sample 2) | extracted layout | met |
+| Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | extracted layout | met |
+| Model amplitude against the extracted core | at most 15% | | | model | pending: the model is not built |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | model | pending: the model is not built |
+| Third harmonic of the tank (stretch) | at most -25 dBc | -34.5 | -34.5 (tt) | extracted layout | met |
+| Top of the high band, core alone | at least 2.65 GHz | | 2.702 (ss_hot) | extracted layout | met |
+| Band-change settling, 50 ns after the edge | at most 1% | 0.082 | 0.146 (ss_hot) | extracted layout | met |
+| Varactor gate mean against vvar | at most 3 mV | 0.94 | 1.63 (ss_cold) | extracted layout | met |
+| vtune ripple, peak to peak | at most 10 mV | 7.1 | 9.2 (ff_cold) | extracted layout | met |
+| Tail current, low band | 2.47 to 2.73 mA | 2.59 | 2.53 (ss_cold) | extracted layout | met |
+| Tail current, high band | 2.09 to 2.31 mA | 2.19 | 2.26 (ff_hot) | extracted layout | met |
+| Enable edge to 90% tail current | at most 3 ns | 0.76 | 0.91 (ss_cold) | extracted layout | met |
+| Tail current with en low | at most 1 uA | 0.008 | 0.167 (ss_cold) | extracted layout | met |
+| Buffer current with en low | at most 1 uA | 0.006 | 0.007 (ss_hot) | extracted layout | met |
 
-The last two rows are the design's own. signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason.
+The last eight rows are the design's own. signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason.
+
+![vco_core layout](doc/layout.png)
+
+The core (`make layout`, layout/vco_core.py) is clean in Magic's and KLayout's DRC and matches its schematic in netgen.
 
 ## Ports
 
@@ -52,7 +63,7 @@ The last two rows are the design's own. signoff/pending lists every row, part an
 | vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
 | en | input | 1.8 V CMOS | High enables the tail and the buffer. vvar and vmid stay on while en is low. |
 | band | input | 1.8 V CMOS | Low selects the low band. The frequency is within 1% 50 ns after a change and settles its last few MHz over about 100 us. |
-| vtune | input | 0.4 to 1.6 V | Loop-filter output. |
+| vtune | input | 0.4 to 1.6 V | Loop-filter output. 18 pF to vss inside the core. Behind a 1 kOhm source it ripples by at most 9.2 mV peak to peak (tune bench, ff_cold). |
 | iref | input | 20 uA | Sunk by the bias block. |
 | outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
 
@@ -67,7 +78,7 @@ make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another 
 make check                  # the tests, then signoff run on every configuration in signoff/
 ```
 
-`python -m devtank.sim --bench startup` runs the start-up bench the same way. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout`, `make extract`, `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+`python -m devtank.sim --bench startup` runs the start-up bench the same way. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). `make sim EXTRACTED=1` then simulates that netlist in place of the core's schematic. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## Documents
 

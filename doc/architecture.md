@@ -10,7 +10,7 @@ devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, o
         +-tp----tn-+                                  | (source   |--> outn  150 fF
           |      |                                    | followers)|
   +-------+------+-----------------------------+      +-----+-----+
-  | vco_core  (to be drawn)                    |            | vbuf
+  | vco_core  (drawn, layout/vco_core.py)      |            | vbuf
   |   xcpair       tp/tn cross-coupled, tail   |   tp, tn --+
   |   varactor     Cc -> nfet pair -> vtune    |            |
   |   band_switch  Cmim - nfet - Cmim, band    |     +------+------+
@@ -27,48 +27,52 @@ devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, o
 | vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
 | en | input | 1.8 V CMOS | High enables the tail and the buffer. |
 | band | input | 1.8 V CMOS | Low selects the low band (switched capacitor on, extra tail leg on). |
-| vtune | input | 0.4 to 1.6 V | Loop-filter output, 1 kOhm source impedance in the testbenches. |
+| vtune | input | 0.4 to 1.6 V | Loop-filter output, 1 kOhm source impedance in the testbenches. 18 pF to vss inside the core. |
 | iref | input | 20 uA | Sunk by the bias block. |
 | outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
 
 ## Blocks
 
-One block is one SPICE file under circuits/. vco_core holds the pair, the varactors, the band switch, the fixed capacitance and the tail, and is the part that will be drawn.
+One block is one SPICE file under circuits/. vco_core holds the pair, the varactors, the band switch, the fixed capacitance and the tail, and is the drawn part. The nets that the benches probe (gp, gn, sp, sn, gsw, tail, main, extra) are nets of vco_core itself, so they keep their names in the extraction.
 
 | Block | Ports | Content |
 |---|---|---|
 | inductor | tp tn ct vss | Lumped model in the form of the inductor model of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Section 2.1): 3.0 nH and 4.125 Ohm per half, 8 fF across the terminals, 40 fF of oxide to a substrate branch of 600 Ohm in parallel with 60 fF at each terminal. Q is 10 at 2.4 GHz with the substrate loss; the parallel loss is 772 Ohm at 2.15 GHz and 1.2 kOhm at 2.75 GHz. Not drawn. |
-| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.19 um at ss, 1.71 V, 85 C, low band, 0.4 V. |
-| varactor | tp tn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates, and 71 fF of estimated bottom-plate capacitance sits on each gate until the core is drawn. |
-| band_switch | tp tn band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. 4.4 fF of estimated bottom-plate capacitance sits on each end. |
-| tank_cap | tp tn vss | Two MIM plates of 8.6 um across the tank in opposite orientation, 0.31 pF differential in all, with 2.3 fF of estimated bottom-plate capacitance on each node. |
-| tail | tail band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
+| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.19 um at ss, 1.71 V, 85 C, low band, 0.4 V. One dummy finger at each end of the row, gate and source on vss, drain on tp. |
+| varactor | tp tn gp gn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates. Ten MIM plates of 30 um (18 pF) bypass vtune to vss. |
+| band_switch | tp tn sp sn gsw band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
+| tank_cap | tp tn vss | Two MIM plates of 7.4 um across the tank in opposite orientation, 0.23 pF differential in all. |
+| tail | tail main extra band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
 | bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider with 1.8 pF. Both stay on while en is low. 0.38 to 0.43 mA. |
 | buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
 
-The top cell devtank_vco connects the blocks and carries estimated wire loads: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line. The estimated loads inside the core's blocks are removed once the core is drawn, because its extraction then supplies them.
+The top cell devtank_vco connects the blocks and carries estimated wire loads outside the core: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line. Inside the core the extraction supplies the wiring, and the core's schematic holds kit devices only.
 
 ## Frequency plan
 
-The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so an 8.6 um plate moves by +13.9% and -12.9%. Together with the transistors, this moves every frequency by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread:
+The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so every MIM in the tank moves by 12 to 14%. Together with the transistors, this moves every frequency by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread.
+
+The drawn core adds about 0.1 pF differential of wiring and plate capacitance at the top of the band, most of it on the varactor gates and the tank lines (see Layout). That capacitance does not move with the cap corner, so trading fixed MIM for it narrows the spread, and the fixed plates were cut from 8.6 to 7.4 um to re-centre the bands on the extraction. The table gives the tune bench on the extracted core (`signoff run signoff/devtank.toml`, 1.25 ps step):
 
 | Corner | Low band (GHz) | High band (GHz) | Overlap (MHz) | Tank amplitude (V) | High band, least (V) | High band at 1.0 V (V) |
 |---|---|---|---|---|---|---|
-| tt | 2.124 to 2.467 | 2.327 to 2.781 | 140 | 1.28 to 1.69 | 1.30 | 1.49 |
-| ss_hot | 2.048 to 2.356 | 2.259 to 2.672 | 97 | 1.17 to 1.60 | 1.23 | 1.40 |
-| ss_cold | 2.038 to 2.364 | 2.247 to 2.688 | 118 | 1.18 to 1.59 | 1.21 | 1.39 |
-| ff_hot | 2.215 to 2.572 | 2.413 to 2.879 | 160 | 1.40 to 1.80 | 1.41 | 1.61 |
-| ff_cold | 2.200 to 2.583 | 2.394 to 2.895 | 188 | 1.36 to 1.78 | 1.36 | 1.57 |
+| tt | 2.145 to 2.480 | 2.341 to 2.779 | 139 | 1.28 to 1.70 | 1.33 | 1.45 |
+| ss_hot | 2.080 to 2.388 | 2.288 to 2.695 | 100 | 1.18 to 1.62 | 1.28 | 1.39 |
+| ss_cold | 2.074 to 2.399 | 2.280 to 2.713 | 119 | 1.19 to 1.63 | 1.26 | 1.38 |
+| ff_hot | 2.220 to 2.564 | 2.405 to 2.848 | 159 | 1.39 to 1.77 | 1.41 | 1.53 |
+| ff_cold | 2.209 to 2.575 | 2.391 to 2.864 | 184 | 1.36 to 1.76 | 1.37 | 1.50 |
 
-These are schematic runs of the tune bench. The worst bottom of the low band is 2.215 GHz (ff_hot) and the worst top of the high band 2.672 GHz (ss_hot). The 22 MHz left at the top is what the core's extracted wiring may still take, so the core's extraction must be followed by a new band table, and the tank_cap plates are the trim.
+The worst bottom of the low band is 2.220 GHz (ff_hot), 30 MHz inside the specification, and the worst top of the high band 2.695 GHz (ss_hot), 45 MHz inside.
 
 ## Amplitude, Kvco and stress
 
-The tank amplitude is 1.17 to 1.80 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 486 to 556 MHz/V (ff_cold is the worst). The largest terminal voltage of any core device is 1.74 to 1.91 V: the pair's drain-gate voltage equals the amplitude, and the varactor sees vvar + k A/2 - vtune.
+The tank amplitude is 1.18 to 1.77 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 467 to 517 MHz/V (ff_cold is the worst).
+
+The largest terminal voltage of any core device is 1.74 to 1.92 V, and the band switch sets it at every corner but ss_cold. In the low band its gate sits at vdd while its ends swing about 30 mV either side of vss, because the switched capacitor's current flows through the switch's channel. Only a wider switch would shrink that swing, at the cost of off-state capacitance and band step. The pair's drain-gate voltage equals the amplitude (1.84 V largest, ff_hot), the varactor gate sees vvar + k A/2 - vtune (1.76 V largest, ss_cold) and the tail's cascodes stay under 1.59 V. The tune bench prints each group's largest figure beside the overall one.
 
 ## Start-up and enable
 
-The bias brings the tail to 90% within 0.6 to 2.1 ns of the enable edge. With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 8.6 ns after the edge at typical and 10.8 ns at ss_hot.
+The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the five corners, and within 1.9 ns at the low-supply crossings (bias bench). With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 7.1 ns after the edge at typical and 8.8 ns at ss_hot on the extracted core.
 
 ## Crossings
 
@@ -83,13 +87,31 @@ The tune and start-up benches were also run once, outside CI, at four crossings 
 
 The MIM corner, not the transistor corner, sets where the bands lie.
 
+## Layout
+
+The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229 x 216 um (`make layout`), from three pieces that share one set of device drawings (layout/devices.py). The tank's axis of symmetry is x = 0, with tp on the left and tn on the right, and two met4 rails carry tp and tn up the middle of the core.
+
+![vco_core layout](layout.png)
+
+| Piece | Where | Matching and wiring |
+|---|---|---|
+| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers, drains tp, tn, tp and so on with a dummy at each end, so both devices share one centroid. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
+| Varactors, coupling plates, feeds and bypass (layout/varactor.py) | the two side columns and a band across the centre | The right half is drawn once and mirrored. Each varactor is two rows of 19 fingers that share their middle gate bar, so each finger is fed from both ends, in a substrate ring. Each side stacks its five coupling plates in a column whose met4 is the tank strip, its twelve feed segments in a ring of their own at the outer edge, and five bypass plates. |
+| Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. |
+
+Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners.
+
+Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf and every wiring capacitor kept (layout/fingers.py), and signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the two give 2.5244 GHz (per finger) and 2.5237 GHz (merged).
+
 ## Testbenches
 
 | Bench | Run | Figures |
 |---|---|---|
-| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress, output amplitude, supply current, band-change error, gate offset |
+| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress by device group, output amplitude, supply current, band-change error, gate offset, vtune ripple |
 | startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
+| bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail and buffer current 1.8 us after en falls |
+| core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
 ## Changes from the first plan
 
@@ -98,7 +120,8 @@ The MIM corner, not the transistor corner, sets where the bands lie.
 - The tail carries 2.2 mA and 2.6 mA, not 2.5 and 2.9 mA, because the inductor model's parallel loss is higher than the plan's figures and 2.5 mA put the amplitude past 2.0 V at the fast corners.
 - The bias block has a kick capacitor on vbn, because the 200 uA branch alone needs 4.3 ns to bring up the tail.
 - The tune bench corrects the varactor gates' charge per tuning point.
-- The varactor feeds are twelve segments each, and the MIM bottom plates carry estimated loads in the schematic.
+- The varactor feeds are twelve segments each.
+- The core is drawn. The fixed plates are 7.4 um (0.23 pF) to re-centre the bands on the extraction, and vtune has an 18 pF bypass inside the core.
 
 ## Notes for the band search
 
