@@ -1,16 +1,11 @@
 """Band switch and fixed tank capacitance"""
 
-import os
-import sys
-
 import gdstk
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (  # noqa: E402
-    ENDCAP, Mos, head_to_met1, label, mim, rect, resistor, resistor_implants, snap, tap_ring, via,
+from devices import (
+    ENDCAP, Mos, head_to_met1, mim, rect, resistor, resistor_implants, snap, tap_ring, via,
 )
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Switch row
 SWITCH_BASE = 87.5
@@ -195,16 +190,3 @@ def draw(cell):
         landings[name] = ("met2", pads[name])
     return landings
 
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    cell = library.new_cell("switch_cap")
-    landings = draw(cell)
-    for name, (layer, box) in landings.items():
-        label(cell, name, layer, *box)
-    x0, y0, x1, y1 = (round(value, 3) for pair in cell.bounding_box() for value in pair)
-    print(f"switch_cap spans x {x0} .. {x1}, y {y0} .. {y1}")
-    os.makedirs(os.path.join(ROOT, "build", "switch_cap"), exist_ok=True)
-    path = os.path.join(ROOT, "build", "switch_cap", "switch_cap.gds")
-    library.write_gds(path)
-    print(f"wrote {path}")

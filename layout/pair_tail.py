@@ -1,12 +1,6 @@
 """Cross-coupled pair and tail"""
 
-import os
-import sys
-
-import gdstk
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import BAR, TAP, Mos, cut_array, label, mim, rect, resistor, resistor_implants, strap, tap_ring, tap_strip, via
+from devices import BAR, TAP, Mos, cut_array, mim, rect, resistor, resistor_implants, strap, tap_ring, tap_strip, via
 
 RING_GAP = 0.35     # diffusion or poly to the inner edge of a tap ring
 PAIR_BAR_GAP = 0.35  # clears the endcaps of the gates that stay off a bar
@@ -220,12 +214,3 @@ def draw(cell):
     ports["vss"] = ("met2", (-1.0, 0.0, 1.0, current_ring[1] + 0.41))
     return {name: (layer, tuple(round(value, 3) for value in box)) for name, (layer, box) in ports.items()}
 
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    cell = library.new_cell("pair_tail")
-    for name, (layer, box) in draw(cell).items():
-        label(cell, name, layer, *box)
-    os.makedirs("build/pair_tail", exist_ok=True)
-    library.write_gds("build/pair_tail/pair_tail.gds")
-    print("wrote build/pair_tail/pair_tail.gds", cell.bounding_box())

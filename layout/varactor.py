@@ -1,12 +1,8 @@
 """Varactor pair layout"""
 
-import pathlib
-import sys
-
 import gdstk
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from devices import BAR, BAR_GAP, Mos, head_to_met1, label, mim, rect, resistor, resistor_implants, strap, tap_ring, via
+from devices import BAR, BAR_GAP, Mos, head_to_met1, mim, rect, resistor, resistor_implants, strap, tap_ring, via
 
 # Varactor rows
 FINGER_WIDTH = 5.0
@@ -209,14 +205,3 @@ def draw(cell):
         landings[mirrored(name)] = (layer, (-x1, y0, -x0, y1))
     return landings
 
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    top = library.new_cell("varactor")
-    landings = draw(top)
-    for name, (layer, box) in landings.items():
-        label(top, name.split(".")[0], layer, *box)
-    output = pathlib.Path("build/varactor/varactor.gds")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
-    print(f"wrote {output} with {len(landings)} landings")

@@ -76,16 +76,16 @@ The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the f
 
 ## Crossings
 
-The tune and start-up benches were also run once, outside CI, at four crossings of the specification's ranges with `python -m devtank.sim` (schematic). Every row of both benches holds at each of them. The start-up bench gives t90 = 8.59 ns at tt with this runner, the same as the sign-off run.
+The tune, start-up and bias benches were also run once, outside CI, at four crossings of the specification's ranges on the extracted core, with `python -m devtank.sim --extracted --bench NAME` and the options in the first column. Every row of the three benches holds at each of them.
 
-| Crossing | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) | t90 (ns) |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.89 V, high R and C | 2.038 | 2.687 | 117 | 510 | 1.21 | 1.92 | 7.95 |
-| ff, 85 C, 1.71 V, low R and C | 2.214 | 2.881 | 163 | 530 | 1.36 | 1.82 | 8.25 |
-| ss, 85 C, 1.71 V, low R and C | 2.213 | 2.875 | 175 | 527 | 1.35 | 1.84 | 9.16 |
-| ff, -40 C, 1.89 V, high R and C | 2.041 | 2.691 | 109 | 519 | 1.24 | 1.93 | 7.47 |
+| Crossing | Options | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) | vtune ripple (mV) | t90 (ns) | Tail on (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.89 V, high R and C | --corner ss_cold --vdd 1.89 | 2.073 | 2.710 | 118 | 482 | 1.22 | 1.93 | 5.7 | 6.79 | 0.72 |
+| ff, 85 C, 1.71 V, low R and C | --corner ff_hot --vdd 1.71 | 2.220 | 2.851 | 162 | 499 | 1.35 | 1.79 | 8.5 | 6.86 | 1.93 |
+| ss, 85 C, 1.71 V, low R and C | --corner ss_hot --passives low | 2.221 | 2.854 | 173 | 501 | 1.36 | 1.82 | 8.5 | 7.93 | 1.82 |
+| ff, -40 C, 1.89 V, high R and C | --corner ff_cold --passives high | 2.070 | 2.707 | 110 | 490 | 1.20 | 1.93 | 5.7 | 6.18 | 0.58 |
 
-The MIM corner, not the transistor corner, sets where the bands lie.
+The MIM corner, not the transistor corner, sets where the bands lie. At 1.71 V the enable edge takes twice as long to bring up the tail as at the corners, because the pfet mirror has less gate drive, and it still stays within 3 ns.
 
 ## Layout
 

@@ -67,3 +67,15 @@ Magic also counts the met4 that covers each MIM as met4-to-met3 capacitance on t
 ## Per-finger devices made the extracted core six times slower
 
 Magic writes every gate stripe as a device of its own, 215 in the core, and ngspice evaluates each one. One core bench run took 45 s on the extraction against 7.5 s with each set of parallel fingers merged into one device with nf, and the two give 2.5244 and 2.5237 GHz at ss_hot. The whole tune bench would have taken more than 20 minutes a corner. `make extract` therefore writes Magic's netlist with the fingers merged (layout/fingers.py, which keeps every wiring capacitor), and signoff/devtank.toml names it as the extraction that the sign-off checks against the schematic and simulates. The core's own configuration simulates Magic's netlist unmerged.
+
+## DRC and LVS failures met while drawing
+
+Each piece of the core was checked alone with `signoff run --only drc,lvs` before the pieces were joined, and these failures were met on the way.
+- A one-finger device's gate bar was only as wide as its 0.15 um gate, which broke the minimum width of npc (0.27 um) and the minimum areas of li and met1 in both DRC decks. The bar of a device is now at least 0.6 um long.
+- The bottom plate of a MIM must keep 1.2 um of met3 from any other met3 (capm.2b_a), so the tail's gate capacitor is reached by a met4 tab to a via outside that margin, and the bypass column starts above the vvar track.
+- met3 wider than 3 um needs 0.4 um to its neighbours (m3.3cd), which set the spacing of the tail's straps.
+- Tap rings of different lengths that overlapped put licons and mcons of the two rings too close, so stacked rings share one side instead.
+- The switch's two halves left 0.35 um between their nsdm shapes against 0.38 um, and one nsdm rectangle now covers the gap.
+- Dummy fingers on diffusion are kept by LVS as devices unless every terminal is one net, so the varactors and the switch have poly stripes beside their rows instead, and the pair's end dummies are in its schematic.
+
+The joined core passed Magic's and KLayout's DRC and netgen's LVS on its first run.
