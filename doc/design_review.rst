@@ -190,3 +190,63 @@ The landed schematic design was read as at a design review: its netlists, benche
      - The tune bench keeps one stress trace for each device group and prints stress_pair_v, stress_varactor_v, stress_switch_v and stress_tail_v beside stress_max_v. The architecture document names the switch. The dip of the switch's ends below vss is their on-state swing (the switched capacitor's current through the switch's channel), which only a wider switch, with more off-state capacitance and a smaller band step, would shrink, so it stays.
      - tune at five corners
      - Met: 1.920 V largest (ff_cold), set by the band switch (gsw to an end); the pair reaches 1.840 V (ff_hot), the varactors 1.761 V (ss_cold) and the tail 1.583 V (ff_hot).
+
+Review of the drawn core
+------------------------
+
+The plan as changed for the drawn core (the devtank architecture document with the extracted band table, the 0.23 pF fixed plates, the 18 pF vtune bypass, the 1.25 ps step, the merged extraction and the bias bench) was reviewed again from the specification and that plan alone, with small ngspice decks of a stand-in core built from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - The plan quoted the core bench at 2.524 GHz (per finger) and 2.524 GHz (merged) at ss_hot, under the 2.65 GHz row, beside a band table that gives 2.695 GHz for the same point.
+     - Binding row (core_band_top), documentation
+     - The 2.524 GHz pair was run with the 8.6 um fixed plates, before the cut. The core bench was run again on the current layout, per finger and merged, in the high band at 1.6 V and the low band at 0.4 V, and the plan quotes those figures.
+     - core deck at ss_hot, per finger and merged (outside CI); ``signoff run signoff/vco_core.toml``
+     - 2.7020 and 2.7060 GHz at 1.6 V, 2.0861 and 2.0857 GHz at 0.4 V. core_band_top met: 2.702 GHz least (ss_hot).
+   * - D2
+     - The crossings table still gave the old schematic (0.31 pF plates), so the band rows had not been checked at the crossings for the drawn core.
+     - Risk (corners not closed)
+     - The tune, start-up and bias benches were run at the four crossings on the extraction. No row is missed there, so no crossing becomes a row of its own.
+     - ``python -m devtank.sim --extracted`` at the four crossings
+     - Every row holds. The lowest margin is the band bottom at ss, 85 C, 1.71 V with low R and C (2.221 GHz, 29 MHz inside).
+   * - D3
+     - A 0.6 mA follower sink slews at about 4 V/ns into 150 fF, so the output at the top of the band is compressed (0.76 V peak to peak in a stand-in deck at ss_hot) and its mean rises. A 1.2 mA sink would put the typical supply past 5.2 mA.
+     - Risk
+     - No change. The output row is taken at every tuning point, the top of the band included, with four times its margin. The datasheet will state the output swing against frequency.
+     - tune, out_amp_min_v at five corners
+     - Met: 0.616 V least (ss_cold).
+   * - D4
+     - A band change to the high band charges both switch ends from vss to vmid, which the plan gave as 1.8 pF, so vmid would dip by about a third and recover at a rate the plan did not give.
+     - Risk (band search)
+     - vmid carries 3.6 pF behind about 3.3 kOhm (the plan's 1.8 pF was a text error, now corrected), so the dip is about a quarter and recovers with 12 ns. The band-change run measures the frequency 50 ns after the edge.
+     - tune, row band_change_settling
+     - Met: 0.146% largest (ss_hot), 0.33% at the ss, -40 C, 1.89 V crossing.
+   * - D5
+     - Loading the kit costs about 19 s a start, so a tune bench that started ngspice for each of its runs would spend over an hour on loading alone, and the plan gave no CPU budget.
+     - Risk (CI time)
+     - Each bench already runs all its points in one ngspice session. The plan now gives the budget (about 4.5 minutes a corner for the tune bench on the merged extraction).
+     - ``bash .ci/run`` in a clean clone
+     - See the CI run recorded with this review.
+   * - D6
+     - The varactor's stress was quoted as 1.76 V, while vvar + k A/2 - vtune in the high band at 0.4 V gives about 1.79 V.
+     - Documentation
+     - No change. The figure is measured by the bench as the largest gate-to-vtune voltage over every run, while the estimate assumes a gate swing of exactly k A/2 about vvar. Either is under 2.0 V.
+     - tune, stress_varactor_v at five corners
+     - 1.761 V largest (ss_cold).
+   * - D7
+     - The plan said that the corners move every frequency by 4 to 4.5% (the extraction shows 2.5 to 3.5%) and that the pair's two devices share one centroid (their drains alternate, so their centroids lie one drain pitch apart).
+     - Documentation
+     - Both sentences corrected.
+     - none
+     - Done.
+
+The same review recomputed the band edges, overlaps and margins, the supply current, the inductor's Q and loss, the gate feeds' 20 us time constant, the pair's and the switch's stress, and the start-up margin, and found them sound. It also found that the merged devices give the same current, gm and gate capacitance as their fingers, that Gear at 1.25 ps agrees with trapezoidal integration within 0.2 MHz, that the vtune bypass behind 1 kOhm moves the tuning points by under 2 MHz and no Kvco, and that Kvco windows offset by 0.05 V read 0.5% lower than the 0.1 V grid.

@@ -43,14 +43,14 @@ One block is one SPICE file under circuits/. vco_core holds the pair, the varact
 | band_switch | tp tn sp sn gsw band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
 | tank_cap | tp tn vss | Two MIM plates of 7.4 um across the tank in opposite orientation, 0.23 pF differential in all. |
 | tail | tail main extra band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
-| bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider with 1.8 pF. Both stay on while en is low. 0.38 to 0.43 mA. |
+| bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider of about 3.3 kOhm with 3.6 pF, which recovers with a 12 ns time constant after a band change draws the switch ends' charge from it. Both stay on while en is low. 0.38 to 0.43 mA. |
 | buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
 
 The top cell devtank_vco connects the blocks and carries estimated wire loads outside the core: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line. Inside the core the extraction supplies the wiring, and the core's schematic holds kit devices only.
 
 ## Frequency plan
 
-The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so every MIM in the tank moves by 12 to 14%. Together with the transistors, this moves every frequency by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread.
+The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so every MIM in the tank moves by 12 to 14%. Together with the transistors, this moved every frequency of the schematic by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread. On the extracted core the spread is 2.5 to 3.5%, because part of the tank is then wiring, which does not move with the corner.
 
 The drawn core adds about 0.1 pF differential of wiring and plate capacitance at the top of the band, most of it on the varactor gates and the tank lines (see Layout). That capacitance does not move with the cap corner, so trading fixed MIM for it narrows the spread, and the fixed plates were cut from 8.6 to 7.4 um to re-centre the bands on the extraction. The table gives the tune bench on the extracted core (`signoff run signoff/devtank.toml`, 1.25 ps step):
 
@@ -95,13 +95,13 @@ The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229
 
 | Piece | Where | Matching and wiring |
 |---|---|---|
-| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers, drains tp, tn, tp and so on with a dummy at each end, so both devices share one centroid. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
+| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers, drains tp, tn, tp and so on with a dummy at each end, so the two devices are interleaved and their centroids lie one drain pitch apart. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
 | Varactors, coupling plates, feeds and bypass (layout/varactor.py) | the two side columns and a band across the centre | The right half is drawn once and mirrored. Each varactor is two rows of 19 fingers that share their middle gate bar, so each finger is fed from both ends, in a substrate ring. Each side stacks its five coupling plates in a column whose met4 is the tank strip, its twelve feed segments in a ring of their own at the outer edge, and five bypass plates. |
 | Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. |
 
 Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners.
 
-Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf and every wiring capacitor kept (layout/fingers.py), and signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the two give 2.5244 GHz (per finger) and 2.5237 GHz (merged).
+Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf and every wiring capacitor kept (layout/fingers.py), and signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The band rows keep 30 and 45 MHz of margin, and the core's own configuration simulates Magic's netlist unmerged.
 
 ## Testbenches
 
@@ -112,6 +112,8 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail and buffer current 1.8 us after en falls |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
+
+Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction, the five corners run side by side, and a whole `make check` from a clean clone takes about 15 minutes.
 
 ## Changes from the first plan
 

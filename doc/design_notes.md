@@ -66,7 +66,7 @@ Magic also counts the met4 that covers each MIM as met4-to-met3 capacitance on t
 
 ## Per-finger devices made the extracted core six times slower
 
-Magic writes every gate stripe as a device of its own, 215 in the core, and ngspice evaluates each one. One core bench run took 45 s on the extraction against 7.5 s with each set of parallel fingers merged into one device with nf, and the two give 2.5244 and 2.5237 GHz at ss_hot. The whole tune bench would have taken more than 20 minutes a corner. `make extract` therefore writes Magic's netlist with the fingers merged (layout/fingers.py, which keeps every wiring capacitor), and signoff/devtank.toml names it as the extraction that the sign-off checks against the schematic and simulates. The core's own configuration simulates Magic's netlist unmerged.
+Magic writes every gate stripe as a device of its own, 215 in the core, and ngspice evaluates each one. One core bench run took 45 s on the extraction against 7.5 s with each set of parallel fingers merged into one device with nf, and the two gave 2.5244 and 2.5237 GHz at ss_hot with the 8.6 um fixed plates. With the 7.4 um plates the same comparison gives 2.7020 GHz per finger against 2.7060 GHz merged, with 2.6% less peak amplitude merged, and 2.0861 against 2.0857 GHz in the low band at 0.4 V (core deck at ss_hot, band and tuning changed by hand, outside CI). The whole tune bench would have taken more than 20 minutes a corner. `make extract` therefore writes Magic's netlist with the fingers merged (layout/fingers.py, which keeps every wiring capacitor), and signoff/devtank.toml names it as the extraction that the sign-off checks against the schematic and simulates. The core's own configuration simulates Magic's netlist unmerged.
 
 ## DRC and LVS failures met while drawing
 
