@@ -45,7 +45,7 @@ First review of the plan
      - Binding row (startup_time)
      - t90 only when the run reached 100 ns and its last 10 ns hold at least 0.2 V within 2% of the 10 ns before.
      - tests/test_measure.py (decaying and still-rising sines refused, a settled one within 1 ns)
-     - Pass (41 tests).
+     - Pass (the 34 measurement tests of the 45 that make test runs).
    * - 6
      - 0.5 mA into 170 fF holds only 0.17 V per side at 2.73 GHz.
      - Binding row (output)
@@ -235,7 +235,7 @@ The plan as changed for the drawn core (the devtank architecture document with t
      - Risk (CI time)
      - Each bench already runs all its points in one ngspice session. The plan now gives the budget (about 4.5 minutes a corner for the tune bench on the merged extraction).
      - ``bash .ci/run`` in a clean clone
-     - See the CI run recorded with this review.
+     - Exit 0 in 10 min 11 s on 8 cores (37 min of CPU), SIGNOFF OPEN for devtank with only model_amplitude open, SIGNOFF PASS for vco_core.
    * - D6
      - The varactor's stress was quoted as 1.76 V, while vvar + k A/2 - vtune in the high band at 0.4 V gives about 1.79 V.
      - Documentation

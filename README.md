@@ -1,6 +1,6 @@
 # devtank
 
-devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synthesizer of a wireless microcontroller. An NMOS-only cross-coupled pair drives a 6.0 nH differential tank that is tuned by a coupled pair of inversion-mode nfet_01v8 varactors and switched between two bands by one MIM capacitor. The two bands together cover 2.25 to 2.65 GHz at every corner. Two source followers drive the divider input. The pair is sized by the Andronov-Hopf method of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Sections 5 to 6.1), from gm/ID and capacitance tables that ngspice sweeps of nfet_01v8 produce.
+devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synthesizer of a wireless microcontroller. An NMOS-only cross-coupled pair drives a 6.0 nH differential tank that is tuned by a coupled pair of inversion-mode nfet_01v8 varactors and switched between two bands by one MIM capacitor. The two bands together cover 2.25 to 2.65 GHz at every corner. Two source followers drive the divider input. The core (pair, varactors, band switch, fixed capacitance and tail) is drawn by a short gdstk script and signed off on its Magic extraction. The pair is sized by the Andronov-Hopf method of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Sections 5 to 6.1), from gm/ID and capacitance tables that ngspice sweeps of nfet_01v8 produce.
 
 ```
             vdd                                            vdd
@@ -22,7 +22,7 @@ devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synth
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). The model that the model row needs does not exist yet.
+Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). `bash .ci/run` in a clean clone gave the same figures. The model that the model row needs does not exist yet.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
@@ -75,11 +75,12 @@ You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice, Python 3.11 with venv
 make sim                    # the whole VCO at tt, both bands: frequency, tank and output amplitude
 make sim CORNER=ss BAND=0   # ss (ss_hot), ff (ff_hot) or any corner name; band 0, 1 or both
 make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another supply, TEMP or passive corner
+make sim CORNER=ss EXTRACTED=1   # the same with the drawn core's extraction (after make extract)
 make check                  # the tests, then signoff run on every configuration in signoff/
 ```
 
-`python -m devtank.sim --bench startup` runs the start-up bench the same way. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). `make sim EXTRACTED=1` then simulates that netlist in place of the core's schematic. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+`python -m devtank.sim --bench startup` (or `--bench bias`) runs the start-up or bias bench the same way, and `--step 0.625` reruns the tune bench at another time step. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). `make sim EXTRACTED=1` then simulates that netlist in place of the core's schematic. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
 
 ## Documents
 
-doc/architecture.md describes the blocks, the frequency plan and the testbenches, doc/design_review.rst keeps the review findings and the run that covers each, doc/design_notes.md keeps the failures met during the design, and doc/attempts/ records each attempt at a missed row.
+doc/architecture.md describes the blocks, the frequency plan, the layout and the testbenches, doc/design_review.rst keeps the review findings and the run that covers each, doc/design_notes.md keeps the failures met during the design, and doc/attempts/ records each attempt at a missed row.

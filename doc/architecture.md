@@ -113,7 +113,7 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail and buffer current 1.8 us after en falls |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
-Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction, the five corners run side by side, and a whole `make check` from a clean clone takes about 15 minutes.
+Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations) took 10 minutes.
 
 ## Changes from the first plan
 
