@@ -44,9 +44,7 @@ $(GDS): $(wildcard layout/*.py) | $(VENV)/done
 
 MERGED := build/layout/vco_core_merged.spice
 
-extract: $(GDS)
-	signoff extract signoff/vco_core.toml vco_core
-	$(PY) layout/fingers.py build/extracted/vco_core.spice $(MERGED)
+extract: $(MERGED)
 
 $(MERGED): $(GDS)
 	signoff extract signoff/vco_core.toml vco_core

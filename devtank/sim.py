@@ -1,6 +1,7 @@
 """Whole-VCO simulation at one corner"""
 
 import argparse
+import functools
 import re
 import sys
 import time
@@ -15,16 +16,16 @@ SHORT_NAMES = {"ss": "ss_hot", "ff": "ff_hot"}
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
-def printed(folder):
+def printed(bench, folder):
     """Figures that a deck echoes as name = value."""
-    log = (folder / "bias.log").read_text()
+    log = (folder / f"{bench}.log").read_text()
     figures = {name: float(value) for name, value in PRINTED.findall(log)}
     if not figures:
         raise measure.MeasureError(f"{folder}: the deck printed no figure")
     return figures, {}, []
 
 
-BENCHES = {"tune": measure.tune, "startup": measure.startup, "bias": printed}
+BENCHES = {"tune": measure.tune, "startup": measure.startup, "bias": functools.partial(printed, "bias")}
 
 
 def leaves(extracted=False):

@@ -1,7 +1,5 @@
 """Kit devices and wiring drawn with gdstk"""
 
-import math
-
 import gdstk
 
 GRID = 0.005
@@ -202,7 +200,7 @@ def mim(cell, x, y, width, length, bottom_side="left", reach=1.2):
     return (x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195), extension, capm
 
 
-def resistor(cell, x, y, length, vertical=True):
+def resistor(cell, x, y, length):
     """res_high_po of w = 0.35 with its body from y to y + length (x is the poly's left edge).
 
     Returns the li boxes of the two heads (lower, upper); the caller draws rpm, psdm around a group
@@ -230,6 +228,3 @@ def head_to_met1(cell, box):
     cut_array(cell, "mcon", 0.17, 0.19, x0 + 0.09, y0 + 0.1, x1 - 0.09, y1 - 0.1)
     return rect(cell, "met1", x0 + 0.05, y0 + 0.03, x1 - 0.05, y1 - 0.03)
 
-
-def ceil_grid(value, step):
-    return math.ceil(value / step - 1e-9) * step
