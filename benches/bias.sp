@@ -35,6 +35,7 @@ set num_threads=1
 tran 5p 2u 0 50p
 let itail = i(vtankp) + i(vtankn)
 let ibuffer = i(vbuffer)
+let isupply = -i(vsupply)
 
 * tail current in each band
 meas tran tail_low avg itail from=50n to=60n
@@ -52,13 +53,25 @@ let tail_on_ns = (tail_up - enable_edge) * 1e9
 * The tail node charges slowly through the off pair, at -40 C for several hundred ns.
 meas tran off_tail avg itail from=1.9u to=2u
 meas tran off_buffer avg ibuffer from=1.9u to=2u
+meas tran off_supply avg isupply from=1.9u to=2u
 let off_tail_ua = abs(off_tail) * 1e6
 let off_buffer_ua = abs(off_buffer) * 1e6
+let off_supply_ua = off_supply * 1e6
 
 echo tail_low_ma = $&tail_low_ma
 echo tail_high_ma = $&tail_high_ma
 echo tail_on_ns = $&tail_on_ns
 echo off_tail_ua = $&off_tail_ua
 echo off_buffer_ua = $&off_buffer_ua
+echo off_supply_ua = $&off_supply_ua
+* whole supply current with en high and the reference pin left open
+alter iref dc = 0
+alter @venable[pwl] = [ 0 $&@vsupply[dc] 1 $&@vsupply[dc] ]
+tran 50p 500n 400n
+let isupply = -i(vsupply)
+meas tran open_supply avg isupply from=400n to=500n
+let open_supply_ua = open_supply * 1e6
+
+echo open_supply_ua = $&open_supply_ua
 .endc
 .end

@@ -11,11 +11,12 @@ from scipy.optimize import brentq, fsolve
 
 from devtank import hopf
 from devtank.corners import corner, corners
-from devtank.tank import (amplitude_at, BANDS, BUFFER_CURRENT, BUFFER_GM_ID, BUFFER_LENGTH, Design,
-                          fixed_parts, INDUCTOR_Q, Kit, operating_source, pair_current, PAIR_LENGTH,
-                          Q_FREQUENCY, SWITCH_LENGTH, switch_parts, switch_resistance, tank, TUNING_POINTS,
-                          varactor_capacitance, varactor_gate_peak, VARACTOR_LENGTH, varactor_resistance,
-                          VVAR)
+from devtank.tank import (amplitude_at, BANDS, BUFFER_CURRENT, BUFFER_GM_ID, BUFFER_LENGTH, buffer_capacitance,
+                          Design, fixed_parts, inductor_admittance, INDUCTOR_HALF, INDUCTOR_HALF_RESISTANCE,
+                          inductor_quality, Kit, operating_source, OXIDE_CAPACITANCE, pair_current, PAIR_LENGTH,
+                          Q_FREQUENCY, SUBSTRATE_CAPACITANCE, SUBSTRATE_RESISTANCE, SWITCH_LENGTH, switch_parts,
+                          switch_resistance, tank, TUNING_POINTS, varactor_capacitance, varactor_gate_peak,
+                          VARACTOR_LENGTH, varactor_loss, varactor_resistance, VVAR, WINDING_CAPACITANCE)
 
 # Frequency plan at typical (Hz)
 TOP_FREQUENCY = 2.81e9
@@ -46,11 +47,57 @@ GRID = 0.005
 MIM_SIDE = 30.0
 
 # Amplitude window (V)
-KVCO_POINTS = np.round(np.arange(0.4, 1.601, 0.1), 3)
+KVCO_POINTS = tuple(round(0.4 + 0.1 * index, 3) for index in range(13))
 AMPLITUDE_FLOOR = 0.5
 KVCO_AMPLITUDE = 1.0
 STRESS_CEILING = 1.7
 LOWEST_TAIL = 0.3e-3
+
+# Committed sizes as drawn in circuits/ (um, MIMs as count, w, l)
+PAIR = (27.58, 14)
+VARACTOR = (190.0, 38)
+COUPLING = (5, 27.9, 27.9)
+SWITCH_MIM = (1, 13.3, 13.3)
+SWITCH = (100.0, 50)
+FIXED_PLATES = (2, 7.4, 7.4)
+BUFFER = (16.0, 4)
+
+# Why each committed size stands where it does
+REASONS = {
+    "pair": "three times the 9.18 um Andronov-Hopf minimum at ss_hot that the first sizing found with a "
+            "series-loss inductor of Q = 10, in 14 fingers on the kit grid",
+    "varactor": "widened from the ledger's 170 um so that the bands cover the 4% MIM corner spread "
+                "of the first corner runs",
+    "coupling MIM": "five plates for the wider varactor, about ten times its largest capacitance",
+    "band-switch MIM": "the ledger's switched MIM as first sized",
+    "band switch": f"as sized, at most {SWITCH_RESISTANCE:g} Ohm on at {SWITCH_CORNER}",
+    "fixed MIM": "two plates of opposite orientation, cut from 8.6 um to 7.4 um because the drawn core's "
+                 "wiring and plate parasitics add about 0.1 pF",
+    "buffer follower": "the sizing's width rounded up to four 4 um fingers",
+}
+
+# Drawn core's wiring, from the Magic extraction of vco_core (F)
+# The fixed plates were cut for these loads. Each tank line has 61 fF to nets at AC ground and
+# 15 fF to the other line. Each varactor gate has 88 fF to vss, mostly the coupling plates' met3
+# bottom plate, and 28 fF to vtune. Each switch end has 19 fF to ground and 21.5 fF across the
+# switch, which counts twice against the virtual ground. Magic also counts the met4 over each
+# MIM as capacitance across it, and the simulated extraction keeps it.
+DRAWN_LINE_LOAD = 45e-15
+DRAWN_GATE_LOAD = 118e-15
+DRAWN_COUPLING_SHUNT = 357e-15
+DRAWN_SWITCH_END_LOAD = 62e-15
+DRAWN_SWITCH_SHUNT = 16e-15
+
+# Committed tank, as the schematic and as drawn
+SCHEMATIC = Design(inductance=2 * INDUCTOR_HALF, varactor_width=VARACTOR[0], coupling=COUPLING,
+                   switch_mim=SWITCH_MIM, switch_width=SWITCH[0], pair_width=PAIR[0], buffer_width=BUFFER[0],
+                   padding=FIXED_PLATES)
+DRAWN = replace(SCHEMATIC, line_load=DRAWN_LINE_LOAD, gate_load=DRAWN_GATE_LOAD,
+                coupling_shunt=DRAWN_COUPLING_SHUNT, switch_end_load=DRAWN_SWITCH_END_LOAD,
+                switch_shunt=DRAWN_SWITCH_SHUNT)
+
+# Frequencies of the inductor table (Hz)
+INDUCTOR_FREQUENCIES = (2.2e9, 2.4e9, 2.7e9)
 
 
 # MIM geometry
@@ -69,7 +116,11 @@ def mim_geometry(kit, capacitance, exact=False):
 
 def mim_text(geometry):
     count, width, length = geometry
-    return f"{count} x cap_mim_m3_1 w={width:.3f} l={length:.3f}"
+    return f"{count} x w={width:g} l={length:g}"
+
+
+def fet_text(width, fingers=None):
+    return f"w={width:g}" + (f" nf={fingers}" if fingers else "")
 
 
 
@@ -112,7 +163,7 @@ def solve_ledger(kit, design, amplitudes, held=None):
     def with_padding(candidate, band):
         parts = dict(fixed[band])
         if candidate.padding[0]:
-            parts["padding"] = kit.mim(candidate.padding)
+            parts["fixed MIM"] = kit.mim(candidate.padding)
         return parts
 
     def edges(candidate):
@@ -249,91 +300,148 @@ def follow_inductor(kit, design, amplitudes, held=None):
 
 # Report
 
-def ledger_lines(kit, design):
-    amplitudes = edge_amplitudes(kit, design)
-    fixed = fixed_parts(kit, design, "high")
-    on, off, series, end = switch_parts(kit, design)
-    varactor = {key: varactor_capacitance(kit, design, key[1], value) for key, value in amplitudes.items()}
-    parts = [("pair", fixed["pair"]), ("buffer input", fixed["buffer input"]),
-             ("varactor minimum through Cc", varactor[("high", 1.6)]), ("switch off-state", off),
-             ("wiring", fixed["wiring"]), ("inductor self-capacitance", fixed["inductor self-capacitance"])]
-    if "padding" in fixed:
-        parts.append(("padding, differential MIM", fixed["padding"]))
-    total = sum(value for _, value in parts)
-    lines = ["Capacitance ledger, differential, tt (large signal at the averaged amplitude)",
-             f"  {'part':34s} {'fF':>8s}"]
-    lines += [f"  {name:34s} {value * 1e15:8.1f}" for name, value in parts]
-    lines += [f"  {'fixed part':34s} {total * 1e15:8.1f}",
-              f"  {'varactor range, high band':34s} {(varactor[('high', 0.4)] - varactor[('high', 1.6)]) * 1e15:8.1f}",
-              f"  {'varactor range, low band':34s} {(varactor[('low', 0.4)] - varactor[('low', 1.6)]) * 1e15:8.1f}",
-              f"  {'switch step (on minus off)':34s} {(on - off) * 1e15:8.1f}",
-              f"  inductor {design.inductance * 1e9:.3f} nH differential, Q = {INDUCTOR_Q:g} at "
-              f"{Q_FREQUENCY / 1e9:g} GHz (plan: 0.567 pF and 6.0 nH)"]
-    edges = {}
-    for band in BANDS:
-        for vtune in (TUNING_POINTS[0], TUNING_POINTS[-1]):
-            edges[(band, vtune)] = tank(kit, design, band, vtune, amplitudes[(band, vtune)])["frequency"]
-    lines += [f"  high band {edges[('high', 0.4)] / 1e9:.3f} to {edges[('high', 1.6)] / 1e9:.3f} GHz, "
-              f"low band {edges[('low', 0.4)] / 1e9:.3f} to {edges[('low', 1.6)] / 1e9:.3f} GHz, "
-              f"overlap {(edges[('low', 1.6)] - edges[('high', 0.4)]) / 1e6:.0f} MHz"]
+def device_rows(kits, sized):
+    """Device sizes as sized and as committed, one row a part."""
+    typical = kits["tt"]
+    _, pair_fingers = pair_layout(typical, sized.pair_width)
+    varactor_fingers = round(sized.varactor_width / typical.varactor.finger)
+    switch_fingers = round(sized.switch_width / kits[SWITCH_CORNER].short.finger)
+    return [("pair", fet_text(sized.pair_width, pair_fingers), fet_text(*PAIR),
+             f"nfet_01v8 l={PAIR_LENGTH:g}, each of two"),
+            ("varactor", fet_text(sized.varactor_width, varactor_fingers), fet_text(*VARACTOR),
+             f"nfet_01v8 l={VARACTOR_LENGTH:g}, each side"),
+            ("coupling MIM", mim_text(sized.coupling), mim_text(COUPLING), "cap_mim_m3_1, each side"),
+            ("band-switch MIM", mim_text(sized.switch_mim), mim_text(SWITCH_MIM), "cap_mim_m3_1, each side"),
+            ("band switch", fet_text(sized.switch_width, switch_fingers), fet_text(*SWITCH),
+             f"nfet_01v8 l={SWITCH_LENGTH:g}"),
+            ("fixed MIM", mim_text(sized.padding), mim_text(FIXED_PLATES), "cap_mim_m3_1 across the tank"),
+            ("buffer follower", fet_text(round(sized.buffer_width, 1)), fet_text(*BUFFER),
+             f"nfet_01v8 l={BUFFER_LENGTH:g}, each side")]
+
+
+def device_lines(kits, sized):
+    lines = ["Device sizes (um), as sized and as committed in circuits/",
+             f"  {'part':16s}  {'sizing':22s}  {'committed':22s}  device"]
+    rows = device_rows(kits, sized)
+    lines += [f"  {part:16s}  {sizing:22s}  {committed:22s}  {device}" for part, sizing, committed, device in rows]
+    lines.append("Reasons for the committed sizes")
+    lines += [f"  {part}: {REASONS[part]}" for part, _, _, _ in rows]
     return lines
 
 
-def size_lines(kits, design, minimum, omega, bounded, hopf_corner):
-    typical, sizing = kits["tt"], kits[hopf_corner]
-    varactor_fingers = round(design.varactor_width / typical.varactor.finger)
-    coupling = typical.mim(design.coupling)
+def committed_lines(kits, design):
+    typical, switch_kit = kits["tt"], kits[SWITCH_CORNER]
     largest = design.varactor_width * typical.varactor.largest()
-    ratio = coupling / (coupling + largest)
-    switch_fingers = round(design.switch_width / sizing.short.finger)
+    coupling = typical.mim(design.coupling)
     on, off, series, end = switch_parts(typical, design)
     channel, gate = varactor_resistance(typical, design, TUNING_POINTS[0])
-    lines = ["Device sizes",
-             f"  varactor: nfet_01v8 l={VARACTOR_LENGTH:g} w={design.varactor_width:g} nf={varactor_fingers} "
-             f"per side ({typical.varactor.finger:g} um fingers), largest {largest * 1e15:.0f} fF, "
-             f"series resistance {channel + gate:.2f} Ohm at vtune 0.4 V",
-             f"  Cc: {coupling * 1e12:.3f} pF per side, {COUPLING_RATIO:g} times the largest varactor "
-             f"capacitance ({mim_text(design.coupling)})",
-             f"      reason: k = Cc/(Cc + Cv) is {ratio:.3f} at the largest capacitance, as the stress budget "
-             f"assumes, and a larger ratio adds MIM area for little range",
-             f"  band-switch MIM: {series * 1e12:.3f} pF per side ({mim_text(design.switch_mim)})",
-             *([f"  padding: differential MIM {typical.mim(design.padding) * 1e12:.3f} pF "
-                f"({mim_text(design.padding)})"] if design.padding[0] else []),
-             f"  band switch: nfet_01v8 l={SWITCH_LENGTH:g} w={design.switch_width:g} nf={switch_fingers}, "
-             f"on-resistance {switch_resistance(kits[SWITCH_CORNER], design.switch_width):.2f} Ohm at "
-             f"{SWITCH_CORNER} "
-             f"(limit {SWITCH_RESISTANCE:g}), off-state {end * 1e15:.1f} fF per end at tt",
-             f"  buffer follower (assumed for its load): l={BUFFER_LENGTH:g} w={design.buffer_width:.1f} "
-             f"at gm/ID {BUFFER_GM_ID:g}"]
+    off_state = end - design.switch_end_load
+    return ["Committed design at tt",
+            f"  varactor: largest {largest * 1e15:.0f} fF per side, series resistance {channel + gate:.2f} Ohm "
+            f"at vtune {TUNING_POINTS[0]:g} V",
+            f"  coupling MIM: {coupling * 1e12:.3f} pF per side, {coupling / largest:.2f} times the largest "
+            f"varactor capacitance, where k = Cc/(Cc + Cv) is {coupling / (coupling + largest):.3f}",
+            f"  band-switch MIM: {typical.mim(design.switch_mim) * 1e12:.3f} pF per side",
+            f"  fixed MIM: {typical.mim(design.padding) * 1e12:.3f} pF across the tank",
+            f"  band switch: on-resistance {switch_resistance(switch_kit, design.switch_width):.2f} Ohm at "
+            f"{SWITCH_CORNER} (limit {SWITCH_RESISTANCE:g}), off-state {off_state * 1e15:.1f} fF per end",
+            f"  buffer follower: {buffer_capacitance(typical, design.buffer_width) * 1e15:.1f} fF differential "
+            f"input at gm/ID {BUFFER_GM_ID:g}",
+            f"  drawn core wiring: {design.line_load * 1e15:.0f} fF across the tank, "
+            f"{design.gate_load * 1e15:.0f} fF on each varactor gate, {design.coupling_shunt * 1e15:.0f} fF "
+            f"across each coupling column, {design.switch_end_load * 1e15:.0f} fF on each switch end, "
+            f"{design.switch_shunt * 1e15:.0f} fF across each band-switch MIM"]
 
-    # Hopf point at the sizing corner
+
+def inductor_lines(inductance):
+    quality = inductor_quality(inductance, Q_FREQUENCY)
+    lines = [f"Inductor network (circuits/inductor.spice): {INDUCTOR_HALF * 1e9:.1f} nH and "
+             f"{INDUCTOR_HALF_RESISTANCE:g} Ohm each half, {WINDING_CAPACITANCE * 1e15:g} fF across, "
+             f"{OXIDE_CAPACITANCE * 1e15:g} fF of oxide to {SUBSTRATE_RESISTANCE:g} Ohm and "
+             f"{SUBSTRATE_CAPACITANCE * 1e15:g} fF at each terminal",
+             f"  Q {quality:.2f} at {Q_FREQUENCY / 1e9:g} GHz",
+             f"  {'f GHz':>7s} {'Rp Ohm':>8s} {'L nH':>7s} {'Q':>6s}"]
+    for frequency in INDUCTOR_FREQUENCIES:
+        admittance = inductor_admittance(inductance, frequency)
+        effective = -1.0 / (2 * np.pi * frequency * admittance.imag)
+        lines.append(f"  {frequency / 1e9:7.2f} {1.0 / admittance.real:8.0f} {effective * 1e9:7.3f} "
+                     f"{-admittance.imag / admittance.real:6.2f}")
+    return lines
+
+
+def hopf_lines(kits, sized, minimum, omega, bounded, hopf_corner):
+    typical, sizing = kits["tt"], kits[hopf_corner]
     tail = BANDS["low"]
-    state = tank(sizing, replace(design, pair_width=minimum), "low", HOPF_VTUNE, 0.0)
+    state = tank(sizing, replace(sized, pair_width=minimum), "low", HOPF_VTUNE, 0.0)
     width, fingers = pair_layout(typical, PAIR_MULTIPLE * minimum)
-    chosen = pair_current(sizing, width, tail, span=0.01, points=21)
-    critical = hopf.small_signal_conductance(pair_current(sizing, minimum, tail, span=0.1, points=201))
-    cubic = hopf.cubic_coefficient(pair_current(sizing, minimum, tail, span=0.1, points=201))
-    source = operating_source(sizing, width, tail)
+    probe = pair_current(sizing, minimum, tail, span=0.1, points=201)
+    critical = hopf.small_signal_conductance(probe)
+    cubic = hopf.cubic_coefficient(probe)
     if bounded:
         found = (f"  NO Hopf point: the equilibrium is already unstable at {minimum:.3f} um, the narrowest pair "
                  f"that carries {tail * 1e3:.1f} mA (source near vss); that width stands as the minimum")
     else:
         found = (f"  minimum pair width {minimum:.3f} um (l={PAIR_LENGTH:g}), supercritical: "
                  f"{'yes' if cubic < 0 else 'NO'} (cubic term {cubic * 1e3:.3g} mA/V^3)")
-    lines += [f"Andronov-Hopf point, {hopf_corner} ({sizing.vdd:g} V, {sizing.temp:g} C), low band, "
-              f"vtune {HOPF_VTUNE:g} V, tail {tail * 1e3:.1f} mA",
-              f"  tank {state['capacitance'] * 1e15:.1f} fF, {omega / 2 / np.pi / 1e9:.3f} GHz, "
-              f"Rt {state['resistance']:.0f} Ohm (loss conductance {2e3 / state['resistance']:.3f} mS "
-              f"against the pair's gm - gds, {2 * critical * 1e3:.3f} mS at this width)",
-              found,
-              f"  multiple {PAIR_MULTIPLE}, chosen w={width:g} nf={fingers} "
-              f"({width / fingers:g} um fingers), start-up ratio "
-              f"{hopf.small_signal_conductance(chosen) * state['resistance']:.2f}, common source "
-              f"{source:.3f} V"]
+    lines = [f"Andronov-Hopf point, {hopf_corner} ({sizing.vdd:g} V, {sizing.temp:g} C), low band, "
+             f"vtune {HOPF_VTUNE:g} V, tail {tail * 1e3:.1f} mA",
+             f"  sized tank {state['capacitance'] * 1e15:.1f} fF, {omega / 2 / np.pi / 1e9:.3f} GHz, "
+             f"Rt {state['resistance']:.0f} Ohm (loss conductance {2e3 / state['resistance']:.3f} mS "
+             f"against the pair's gm - gds, {2 * critical * 1e3:.3f} mS at this width)",
+             found,
+             f"  multiple {PAIR_MULTIPLE}, sized w={width:g} nf={fingers} ({width / fingers:g} um fingers)"]
+
+    # Check the committed pair on the committed tanks
+    chosen = pair_current(sizing, PAIR[0], tail, span=0.01, points=21)
+    source = operating_source(sizing, PAIR[0], tail)
+    for label, design in (("schematic", SCHEMATIC), ("drawn", DRAWN)):
+        own, _, own_bounded = hopf_width(sizing, design)
+        resistance = tank(sizing, design, "low", HOPF_VTUNE, 0.0)["resistance"]
+        lines.append(f"  committed, {label}: minimum {own:.3f} um{' (tail-bound)' if own_bounded else ''}, "
+                     f"w={PAIR[0]:g} is {PAIR[0] / own:.2f} times it, start-up ratio "
+                     f"{hopf.small_signal_conductance(chosen) * resistance:.2f}, common source {source:.3f} V")
     return lines
 
 
-def amplitude_table(kits, design, names, tails=None):
+def ledger_lines(kit, designs):
+    """Capacitance ledger at tt, one column a design."""
+    columns = {}
+    for label, design in designs.items():
+        amplitudes = edge_amplitudes(kit, design)
+        fixed = fixed_parts(kit, design, "high")
+        on, off, series, end = switch_parts(kit, design)
+        varactor = {key: varactor_capacitance(kit, design, key[1], value) for key, value in amplitudes.items()}
+        parts = {"pair": fixed["pair"], "buffer input": fixed["buffer input"],
+                 "varactor minimum through Cc": varactor[("high", 1.6)], "switch off-state": off,
+                 "wiring, top cell": fixed["wiring"], "drawn core wiring": fixed.get("drawn core wiring", 0.0),
+                 "fixed MIM": fixed.get("fixed MIM", 0.0)}
+        parts["fixed part"] = sum(parts.values())
+        parts["varactor range, high band"] = varactor[("high", 0.4)] - varactor[("high", 1.6)]
+        parts["varactor range, low band"] = varactor[("low", 0.4)] - varactor[("low", 1.6)]
+        parts["switch step (on minus off)"] = on - off
+        edges = {key: tank(kit, design, key[0], key[1], value)["frequency"] for key, value in amplitudes.items()}
+        columns[label] = (parts, edges)
+
+    labels = list(designs)
+    lines = ["Capacitance ledger, differential, tt, in fF (large signal at the averaged amplitude)",
+             f"  {'part':30s}" + "".join(f"{label:>11s}" for label in labels)]
+    for name in columns[labels[0]][0]:
+        lines.append(f"  {name:30s}" + "".join(f"{columns[label][0][name] * 1e15:11.1f}" for label in labels))
+    lines.append("  The drawn core's gate load and coupling shunt are counted in the varactor rows, "
+                 "and its switch loads in the switch rows.")
+    inductances = sorted({design.inductance for design in designs.values()})
+    lines.append("  inductor " + ", ".join(f"{value * 1e9:.3f} nH" for value in inductances)
+                 + " differential, the network above (plan: 0.567 pF and 6.0 nH)")
+    for label in labels:
+        edges = columns[label][1]
+        lines.append(f"  {label:10s} high band {edges[('high', 0.4)] / 1e9:.3f} to {edges[('high', 1.6)] / 1e9:.3f} "
+                     f"GHz, low band {edges[('low', 0.4)] / 1e9:.3f} to {edges[('low', 1.6)] / 1e9:.3f} GHz, "
+                     f"overlap {(edges[('low', 1.6)] - edges[('high', 0.4)]) / 1e6:.0f} MHz")
+    return lines
+
+
+def sweep(kits, design, names, points=KVCO_POINTS, tails=None, varactor_estimate=True):
+    """Averaged state at every corner, band and tuning point."""
     tails = tails or BANDS
     found = {}
     for name in names:
@@ -341,14 +449,15 @@ def amplitude_table(kits, design, names, tails=None):
         fixed = {band: fixed_parts(kit, design, band) for band in BANDS}
         for band, tail in tails.items():
             current = pair_current(kit, design.pair_width, tail)
-            for vtune in TUNING_POINTS:
-                found[(name, band, vtune)] = amplitude_at(kit, design, band, vtune, tail, current, fixed[band])
+            for vtune in points:
+                found[(name, band, vtune)] = amplitude_at(kit, design, band, vtune, tail, current, fixed[band],
+                                                          varactor_estimate)
     return found
 
 
 def amplitude_lines(found, names, tails):
-    lines = [f"Amplitude by first-order averaging (tail {tails['high'] * 1e3:.1f} mA high band, "
-             f"{tails['low'] * 1e3:.1f} mA low band)",
+    lines = [f"Amplitude by first-order averaging, committed design as drawn (tail {tails['high'] * 1e3:.1f} mA "
+             f"high band, {tails['low'] * 1e3:.1f} mA low band)",
              f"  {'corner':8s} {'band':5s} {'vtune':>5s} {'f GHz':>7s} {'Rt Ohm':>7s} {'A V':>6s} {'vs min':>6s}"]
     for name in names:
         for band in BANDS:
@@ -362,7 +471,7 @@ def amplitude_lines(found, names, tails):
 
 
 def edge_lines(found, names):
-    lines = ["Band edges over corners (GHz, at each point's averaged amplitude)",
+    lines = ["Band edges over corners, committed design as drawn (GHz, at each point's averaged amplitude)",
              f"  {'corner':8s} {'high band':>15s} {'low band':>15s} {'overlap MHz':>12s}"]
     for name in names:
         edges = {(band, vtune): found[(name, band, vtune)]["frequency"] / 1e9
@@ -378,7 +487,7 @@ def edge_lines(found, names):
 
 def window_checks(kits, design, found):
     """Floor, Kvco floor and ceiling over every corner, and the tail current window that meets all of them."""
-    lines = ["Amplitude window over all corners"]
+    lines = ["Amplitude window over all corners, committed design as drawn"]
     names = list(kits)
     for band, tail in BANDS.items():
         values = [found[(name, band, vtune)]["amplitude"] for name in names for vtune in TUNING_POINTS]
@@ -393,7 +502,7 @@ def window_checks(kits, design, found):
         lines.append(f"  {band} band at {tail * 1e3:.1f} mA: {below}{low:.3f} to {above}{high:.3f} V"
                      + (f", {middle:.3f} V least at vtune 1.0" if band == "high" else ""))
 
-        # Current that puts the worst corner on each limit
+        # Find the current that puts the worst corner on each limit
         bounds = {}
         for label, limit, holds in checks:
             bounds[label] = needed_current(kits, design, band, label, limit)
@@ -440,26 +549,45 @@ def needed_current(kits, design, band, label, limit):
         return None
 
 
-def kvco_lines(kits, design, found):
-    lines = ["Large-signal Kvco in MHz/V at the smallest corner amplitude of each band"]
-    names = list(kits)
+def kvco_curves(found, names, band):
+    """Kvco between neighbouring tuning points and the mean amplitude of each pair of points."""
+    curves, amplitudes = {}, {}
+    for name in names:
+        frequencies = np.array([found[(name, band, vtune)]["frequency"] for vtune in KVCO_POINTS])
+        levels = np.array([found[(name, band, vtune)]["amplitude"] for vtune in KVCO_POINTS])
+        curves[name] = np.diff(frequencies) / np.diff(KVCO_POINTS) / 1e6
+        amplitudes[name] = 0.5 * (levels[1:] + levels[:-1])
+    return curves, amplitudes
+
+
+def kvco_lines(plain, estimated, names):
+    lines = ["Large-signal Kvco in MHz/V, committed design as drawn, each tuning point at its own averaged "
+             "amplitude"]
+    middles = [0.5 * (low + high) for low, high in zip(KVCO_POINTS[:-1], KVCO_POINTS[1:])]
+    worst = {}
     for band in BANDS:
-        amplitude = min(found[(name, band, vtune)]["amplitude"] for name in names for vtune in TUNING_POINTS)
-        curves = {}
-        for name in names:
-            kit = kits[name]
-            fixed = fixed_parts(kit, design, band)
-            frequencies = np.array([tank(kit, design, band, vtune, amplitude, fixed)["frequency"]
-                                    for vtune in KVCO_POINTS])
-            curves[name] = np.diff(frequencies) / np.diff(KVCO_POINTS) / 1e6
-        lines.append(f"  {band} band at {amplitude:.3f} V")
+        lines.append(f"  {band} band, without the varactor loss estimate (as in the transistor simulation)")
         lines.append("    vtune " + "".join(f"{name:>9s}" for name in names))
-        middles = 0.5 * (KVCO_POINTS[1:] + KVCO_POINTS[:-1])
+        curves, _ = kvco_curves(plain, names, band)
         for index, middle in enumerate(middles):
             lines.append(f"    {middle:5.2f} " + "".join(f"{curves[name][index]:9.0f}" for name in names))
-        peak = max(names, key=lambda name: curves[name].max())
-        index = int(np.argmax(curves[peak]))
-        lines.append(f"    peak {curves[peak][index]:.0f} MHz/V at {middles[index]:.2f} V, {peak} (limit 600)")
+
+        # Peak of each corner, without and with the estimate
+        for label, found in (("without", plain), ("with", estimated)):
+            curves, amplitudes = kvco_curves(found, names, band)
+            peaks = {name: int(np.argmax(curves[name])) for name in names}
+            if label == "with":
+                lines.append(f"  {band} band, with the varactor loss estimate")
+            lines.append("    peak  " + "".join(f"{curves[name][peaks[name]]:9.0f}" for name in names))
+            lines.append("    at V  " + "".join(f"{middles[peaks[name]]:9.2f}" for name in names))
+            lines.append("    A V   " + "".join(f"{amplitudes[name][peaks[name]]:9.3f}" for name in names))
+            for name in names:
+                index = peaks[name]
+                candidate = (curves[name][index], f"{band} band, {name}, {middles[index]:.2f} V, "
+                                                  f"{amplitudes[name][index]:.3f} V amplitude")
+                worst[label] = max(worst.get(label, candidate), candidate)
+    for label in ("without", "with"):
+        lines.append(f"  largest {label} the estimate {worst[label][0]:.0f} MHz/V ({worst[label][1]}), limit 600")
     return lines
 
 
@@ -474,6 +602,39 @@ def stress_lines(kits, design, found):
     return [f"Varactor gate-source peak {worst[0]:.3f} V ({worst[1]}, vtune 0.4 V, vvar {VVAR:g} V)"]
 
 
+def loss_lines(kits, estimated, plain, name="tt"):
+    """Averaged amplitude with and without the varactor's channel and gate loss estimate."""
+    kit = kits[name]
+    schematic = {estimate: sweep(kits, SCHEMATIC, [name], TUNING_POINTS, varactor_estimate=estimate)
+                 for estimate in (True, False)}
+    lines = [f"Varactor channel and gate loss, a silicon estimate that the nfet_01v8 model does not show "
+             f"(rgatemod = 0, trnqsmod = 0), {name}, averaged amplitude in V without and with it",
+             f"  {'':11s} {'as drawn':>32s} {'schematic':>32s}",
+             f"  {'band':5s} {'vtune':>5s}" + f" {'Rv kOhm':>8s} {'without':>8s} {'with':>7s} {'drop':>6s}" * 2]
+    for band in BANDS:
+        for vtune in TUNING_POINTS:
+            row = f"  {band:5s} {vtune:5.1f}"
+            for design, with_loss, without in ((DRAWN, estimated, plain), (SCHEMATIC, *schematic.values())):
+                state = with_loss[(name, band, vtune)]
+                loss = varactor_loss(kit, design, vtune, 2 * np.pi * state["frequency"])
+                level = without[(name, band, vtune)]["amplitude"]
+                row += (f" {loss / 1e3:8.1f} {level:8.3f} {state['amplitude']:7.3f} "
+                        f"{(level - state['amplitude']) / level * 100:5.1f}%")
+            lines.append(row)
+
+    # Find the tuning point of heaviest varactor loss, between the printed points
+    for band in BANDS:
+        losses = {vtune: varactor_loss(kit, DRAWN, vtune, 2 * np.pi * estimated[(name, band, vtune)]["frequency"])
+                  for vtune in KVCO_POINTS}
+        vtune = min(losses, key=losses.get)
+        without = plain[(name, band, vtune)]["amplitude"]
+        amplitude = estimated[(name, band, vtune)]["amplitude"]
+        lines.append(f"  {band} band as drawn, least {losses[vtune] / 1e3:.1f} kOhm at {vtune:g} V: {without:.3f} V "
+                     f"without the estimate, {amplitude:.3f} V with it ({(without - amplitude) / without * 100:.0f}% "
+                     f"less)")
+    return lines
+
+
 def load(names):
     return {name: Kit(name) for name in names}
 
@@ -483,6 +644,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=HOPF_CORNER, help="corner of the Andronov-Hopf sizing")
     parser.add_argument("--inductance", type=float, metavar="NH",
                         help="hold the inductor and close the ledger with a differential MIM instead")
+    parser.add_argument("--devices", action="store_true",
+                        help="stop after the device sizes, the sizing's and the committed ones")
     options = parser.parse_args(argv)
     held = options.inductance * 1e-9 if options.inductance else HELD_INDUCTANCE
     corner(options.corner)
@@ -493,18 +656,26 @@ def main(argv=None):
     # Size
     print(f"size: ledger at tt, Andronov-Hopf at {options.corner}"
           + (f", inductor held at {held * 1e9:g} nH" if held else ""), flush=True)
-    design, minimum, omega, bounded = size(kits, options.corner, held=held)
-    for line in ledger_lines(kits["tt"], design) + \
-            size_lines(kits, design, minimum, omega, bounded, options.corner):
+    sized, minimum, omega, bounded = size(kits, options.corner, held=held)
+    for line in device_lines(kits, sized):
+        print(line, flush=True)
+    if options.devices:
+        print(f"size: {time.monotonic() - started:.0f} s", flush=True)
+        return 0
+    for line in committed_lines(kits, DRAWN) + inductor_lines(DRAWN.inductance) + \
+            hopf_lines(kits, sized, minimum, omega, bounded, options.corner):
+        print(line, flush=True)
+    for line in ledger_lines(kits["tt"], {"sizing": sized, "schematic": SCHEMATIC, "drawn": DRAWN}):
         print(line, flush=True)
 
-    # Amplitude, window, Kvco and stress
-    found = amplitude_table(kits, design, names)
+    # Amplitude, window, Kvco, stress and loss of the committed design
+    found = sweep(kits, DRAWN, names)
+    plain = sweep(kits, DRAWN, names, varactor_estimate=False)
     shown = [name for name in ("ss_hot", "tt") if name in kits]
     for line in amplitude_lines(found, shown, BANDS) + edge_lines(found, names):
         print(line, flush=True)
-    for line in window_checks(kits, design, found) + kvco_lines(kits, design, found) + \
-            stress_lines(kits, design, found):
+    for line in window_checks(kits, DRAWN, found) + kvco_lines(plain, found, names) + \
+            stress_lines(kits, DRAWN, found) + loss_lines(kits, found, plain):
         print(line, flush=True)
 
     # Compare with the plan's inductor

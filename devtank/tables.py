@@ -52,8 +52,9 @@ def mos(name, drain, gate, source, body, device):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def deck(title, each, lines, control):
-    return "\n".join([f"* {title}", header(each)] + lines + [".control", "set filetype=ascii"] + control
+def deck(title, each, lines, control, models=None):
+    """A deck at a corner, or with the given model lines in place of the corner's."""
+    return "\n".join([f"* {title}", models or header(each)] + lines + [".control", "set filetype=ascii"] + control
                      + [".endc", ".end", ""])
 
 
@@ -139,7 +140,7 @@ def capacitances(each, kind, folder):
 
 
 # Varactor as wired (source and drain at vtune, body at vss) and two square MIMs
-def varactor(each, folder):
+def varactor(each, folder, models=None):
     fresh(folder, ["varactor.raw"])
     lines = [f"vt{j} t{j} 0 dc {vtune:g}" for j, vtune in enumerate(VARACTOR_VTUNE)]
     index = 0
@@ -151,7 +152,8 @@ def varactor(each, folder):
     for k, side in enumerate(MIM_SIDES):
         lines += [f"xmim{k} m{k} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}", f"vm{k} m{k} 0 dc 0 ac 1"]
     control = [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "write varactor.raw"]
-    run(deck("nfet_01v8 varactor gate capacitance and MIM capacitors", each, lines, control), folder, "varactor")
+    run(deck("nfet_01v8 varactor gate capacitance and MIM capacitors", each, lines, control, models), folder,
+        "varactor")
 
     found = plot(folder, "varactor.raw")
     omega = 2 * math.pi * FREQUENCY

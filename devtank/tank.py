@@ -10,6 +10,7 @@ from devtank import hopf
 from devtank.tables import OUTPUT
 
 # Currents (A)
+# The tail was cut from 2.5 and 2.9 mA because the fast corners put 2.13 V across core devices.
 TAIL_HIGH_BAND = 2.2e-3
 TAIL_LOW_BAND = 2.6e-3
 BUFFER_CURRENT = 0.6e-3
@@ -21,13 +22,18 @@ SWITCH_LENGTH = 0.15
 BUFFER_LENGTH = 0.15
 VARACTOR_LENGTH = 0.5
 
-# Inductor, differential (H, F)
-INDUCTOR_Q = 10.0
+# Inductor network as in circuits/inductor.spice (H, Ohm, F, Hz)
+INDUCTOR_HALF = 3.0e-9
+INDUCTOR_HALF_RESISTANCE = 4.125
+WINDING_CAPACITANCE = 8e-15
+OXIDE_CAPACITANCE = 40e-15
+SUBSTRATE_RESISTANCE = 600.0
+SUBSTRATE_CAPACITANCE = 60e-15
 Q_FREQUENCY = 2.4e9
-INDUCTOR_CAPACITANCE = 25e-15
 
 # Wiring and buffer loads (F per tank node, S/A)
-WIRING_PER_NODE = 20e-15
+# The top cell's estimated wire load on each tank line.
+WIRING_PER_NODE = 10e-15
 BUFFER_GM_ID = 8.0
 FOLLOWER_GAIN = 0.8
 
@@ -150,6 +156,12 @@ class Kit:
 
 @dataclass(frozen=True)
 class Design:
+    """Tank sizes in um, MIMs as (count, w, l), and the drawn core's wiring loads in F.
+
+    The loads stay at zero for the schematic. line_load is differential across the tank,
+    gate_load and switch_end_load sit on each varactor gate and switch end to AC ground,
+    and the shunts lie across each coupling column and each band-switch MIM.
+    """
     inductance: float
     varactor_width: float
     coupling: tuple
@@ -158,6 +170,18 @@ class Design:
     pair_width: float
     buffer_width: float
     padding: tuple = (0, 0.0, 0.0)
+    line_load: float = 0.0
+    gate_load: float = 0.0
+    coupling_shunt: float = 0.0
+    switch_end_load: float = 0.0
+    switch_shunt: float = 0.0
+
+
+def committed_design(drawn=True):
+    """The tank as committed in circuits/, with the drawn core's wiring unless drawn is False."""
+    # Import here because the sizing, which states the committed sizes, imports this module
+    from devtank import size
+    return size.DRAWN if drawn else size.SCHEMATIC
 
 
 
@@ -254,18 +278,22 @@ def switch_off_capacitance(kit, width):
 
 def switch_parts(kit, design):
     """Differential on and off capacitance of the band-switch branch."""
-    series = kit.mim(design.switch_mim)
-    end = switch_off_capacitance(kit, design.switch_width)
+    series = kit.mim(design.switch_mim) + design.switch_shunt
+    end = switch_off_capacitance(kit, design.switch_width) + design.switch_end_load
     return series / 2, series * end / (series + end) / 2, series, end
 
 
-def varactor_half(kit, design, vtune):
+def coupling_capacitance(kit, design):
+    return kit.mim(design.coupling) + design.coupling_shunt
+
+
+def varactor_half(kit, design, vtune, vvar=VVAR):
     """Charge into one varactor half (Cc then the varactor) against its node swing.
 
     The gate feed holds the mean gate voltage at vvar, so the constant of the
     charge balance is found by setting the mean of the gate swing to zero.
     """
-    coupling = kit.mim(design.coupling)
+    coupling = coupling_capacitance(kit, design)
     width = design.varactor_width
     charge = width * kit.varactor.charge(vtune)
     gate = kit.varactor.vg
@@ -274,8 +302,8 @@ def varactor_half(kit, design, vtune):
     slope = (charge[-1] - charge[-2]) / (gate[-1] - gate[-2])
     gate = np.append(gate, gate[-1] + 2.0)
     charge = np.append(charge, charge[-1] + 2.0 * slope)
-    swing = gate - VVAR
-    balance = charge - np.interp(VVAR, gate, charge) + coupling * swing
+    swing = gate - vvar
+    balance = charge - np.interp(vvar, gate, charge) + (coupling + design.gate_load) * swing
 
     def half(node):
         node = np.asarray(node, dtype=float)
@@ -298,15 +326,15 @@ def varactor_half(kit, design, vtune):
     return half
 
 
-def varactor_capacitance(kit, design, vtune, amplitude):
+def varactor_capacitance(kit, design, vtune, amplitude, vvar=VVAR):
     """Differential large-signal capacitance of the coupled varactor pair."""
-    return hopf.series_pair_capacitance(varactor_half(kit, design, vtune), max(amplitude, 1e-3))
+    return hopf.series_pair_capacitance(varactor_half(kit, design, vtune, vvar), max(amplitude, 1e-3))
 
 
-def varactor_gate_peak(kit, design, vtune, amplitude):
-    half = varactor_half(kit, design, vtune)
+def varactor_gate_peak(kit, design, vtune, amplitude, vvar=VVAR):
+    half = varactor_half(kit, design, vtune, vvar)
     half(0.5 * amplitude * np.cos(hopf.phases()))
-    return VVAR + float(half.gate.max())
+    return vvar + float(half.gate.max())
 
 
 def varactor_resistance(kit, design, vtune):
@@ -325,57 +353,102 @@ def varactor_resistance(kit, design, vtune):
     return channel, gate
 
 
+def varactor_feed_loss(kit, design, vtune):
+    """Differential parallel resistance of the gate feeds alone, seen through Cc."""
+    coupling = coupling_capacitance(kit, design)
+    device = design.varactor_width * kit.varactor.capacitance(VVAR, vtune)
+    ratio = coupling / (coupling + device + design.gate_load)
+    return 2.0 * VARACTOR_FEED / ratio ** 2
+
+
 def varactor_loss(kit, design, vtune, omega):
     """Differential parallel resistance of the varactor branch.
 
     Only the inversion part of the capacitance (above the depletion floor) is fed
     through the channel, so one half is Cc, the gate resistance and the floor in
     parallel with the inversion part behind the channel resistance. The exact
-    branch admittance bounds the loss where the channel is weak.
+    branch admittance bounds the loss where the channel is weak. A wiring load on
+    the gate sits ahead of the gate resistance.
     """
-    coupling = kit.mim(design.coupling)
+    coupling = coupling_capacitance(kit, design)
     device = design.varactor_width * kit.varactor.capacitance(VVAR, vtune)
     floor = min(design.varactor_width * kit.varactor.floor(VVAR), device)
     channel, gate = varactor_resistance(kit, design, vtune)
     inversion = 1.0 / (channel + 1.0 / (1j * omega * max(device - floor, 1e-21)))
-    impedance = 1.0 / (1j * omega * coupling) + gate + 1.0 / (1j * omega * floor + inversion)
-    ratio = coupling / (coupling + device)
+    branch = gate + 1.0 / (1j * omega * floor + inversion)
+    impedance = 1.0 / (1j * omega * coupling) + 1.0 / (1j * omega * design.gate_load + 1.0 / branch)
+    ratio = coupling / (coupling + device + design.gate_load)
     conductance = (1.0 / impedance).real + ratio ** 2 / VARACTOR_FEED
     return 2.0 / conductance
 
 
 # Tank
 
+def inductor_admittance(inductance, frequency):
+    """Differential admittance of the inductor network with the centre tap at AC ground.
+
+    Each half is its inductance in series with its winding loss, the winding capacitance
+    sits across the terminals, and each terminal reaches vss through its oxide and the
+    substrate branch. An inductance other than the drawn one scales the winding loss
+    with it and keeps the parasitic capacitances.
+    """
+    omega = 2 * np.pi * frequency
+    half = inductance / 2
+    winding = 1j * omega * half + INDUCTOR_HALF_RESISTANCE * half / INDUCTOR_HALF
+    substrate = 1.0 / (1.0 / (1j * omega * OXIDE_CAPACITANCE)
+                       + 1.0 / (1.0 / SUBSTRATE_RESISTANCE + 1j * omega * SUBSTRATE_CAPACITANCE))
+    return 1.0 / (2 * winding) + 1j * omega * WINDING_CAPACITANCE + substrate / 2
+
+
 def inductor_parts(design, frequency):
-    """Parallel loss and inductance of the series-loss inductor model."""
-    series = 2 * np.pi * Q_FREQUENCY * design.inductance / INDUCTOR_Q
-    quality = 2 * np.pi * frequency * design.inductance / series
-    return series * (1 + quality ** 2), design.inductance * (1 + 1 / quality ** 2)
+    """Parallel loss and effective inductance of the inductor network at a frequency.
+
+    The network's own capacitance is folded into the effective inductance, so the
+    tank's capacitance holds no inductor part.
+    """
+    admittance = inductor_admittance(design.inductance, frequency)
+    omega = 2 * np.pi * frequency
+    return 1.0 / admittance.real, -1.0 / (omega * admittance.imag)
+
+
+def inductor_quality(inductance, frequency=Q_FREQUENCY):
+    admittance = inductor_admittance(inductance, frequency)
+    return -admittance.imag / admittance.real
 
 
 def fixed_parts(kit, design, band):
     """Differential capacitance of everything but the varactor and the switch branch."""
     parts = {"pair": pair_capacitance(kit, design.pair_width, BANDS[band]),
              "buffer input": buffer_capacitance(kit, design.buffer_width),
-             "wiring": WIRING_PER_NODE / 2,
-             "inductor self-capacitance": INDUCTOR_CAPACITANCE}
+             "wiring": WIRING_PER_NODE / 2}
     if design.padding[0]:
-        parts["padding"] = kit.mim(design.padding)
+        parts["fixed MIM"] = kit.mim(design.padding)
+    if design.line_load:
+        parts["drawn core wiring"] = design.line_load
     return parts
 
 
-def tank(kit, design, band, vtune, amplitude, fixed=None):
-    """Capacitance, frequency and parallel loss of the tank at one setting."""
+def tank(kit, design, band, vtune, amplitude, fixed=None, varactor_estimate=True):
+    """Capacitance, frequency and parallel loss of the tank at one setting.
+
+    varactor_estimate=False leaves out the varactor's channel and gate loss, which the
+    kit's nfet_01v8 model does not show, and keeps only its gate feeds.
+    """
     fixed = fixed if fixed is not None else fixed_parts(kit, design, band)
     on, off, series, end = switch_parts(kit, design)
     switch = on if band == "low" else off
     capacitance = sum(fixed.values()) + switch + varactor_capacitance(kit, design, vtune, amplitude)
     frequency = 1.0 / (2 * np.pi * np.sqrt(design.inductance * capacitance))
-    for _ in range(4):
+    for _ in range(6):
         inductor_loss, inductance = inductor_parts(design, frequency)
         frequency = 1.0 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    inductor_loss, inductance = inductor_parts(design, frequency)
     omega = 2 * np.pi * frequency
-    losses = {"inductor": inductor_loss, "varactor": varactor_loss(kit, design, vtune, omega)}
+    losses = {"inductor": inductor_loss}
+    if varactor_estimate:
+        losses["varactor"] = varactor_loss(kit, design, vtune, omega)
+    else:
+        losses["varactor feed"] = varactor_feed_loss(kit, design, vtune)
     if band == "low":
         resistance = switch_resistance(kit, design.switch_width)
         quality = 1.0 / (omega * resistance * on)
@@ -388,14 +461,18 @@ def tank(kit, design, band, vtune, amplitude, fixed=None):
             "resistance": total, "losses": losses}
 
 
-def amplitude_at(kit, design, band, vtune, tail=None, current=None, fixed=None):
-    """Amplitude by first-order averaging, iterated with the amplitude-dependent capacitance."""
+def amplitude_at(kit, design, band, vtune, tail=None, current=None, fixed=None, varactor_estimate=True):
+    """Amplitude by first-order averaging, iterated with the amplitude-dependent capacitance.
+
+    varactor_estimate=False averages without the varactor's channel and gate loss, as the
+    transistor simulation sees the tank.
+    """
     tail = BANDS[band] if tail is None else tail
     current = current or pair_current(kit, design.pair_width, tail)
     fixed = fixed if fixed is not None else fixed_parts(kit, design, band)
     amplitude, clipped = 1.0, False
     for _ in range(30):
-        state = tank(kit, design, band, vtune, amplitude, fixed)
+        state = tank(kit, design, band, vtune, amplitude, fixed, varactor_estimate)
 
         # Stop where the tables or the tail give out and mark the amplitude as a lower bound
         top = min(AMPLITUDE_TOP, current.limit)
@@ -407,7 +484,7 @@ def amplitude_at(kit, design, band, vtune, tail=None, current=None, fixed=None):
         if abs(updated - amplitude) < 1e-5:
             break
         amplitude = updated
-    state = tank(kit, design, band, vtune, amplitude, fixed)
+    state = tank(kit, design, band, vtune, amplitude, fixed, varactor_estimate)
     state["amplitude"] = amplitude
     state["clipped"] = clipped
     state["source"] = current.source(amplitude) if amplitude > 0 else None
