@@ -384,6 +384,9 @@ def transistor_points(folder):
             raise ModelError(f"{where}: band {point.band} at {point.vtune:g} V, expected {expected}")
         if point.frequency is None:
             raise ModelError(f"{where}: no oscillation")
+        wave = measure.vectors(plot, ("time", "outp", "outn"), where)
+        window = measure.last_window(wave["time"])
+        point.output_common = measure.time_mean(wave["time"][window], ((wave["outp"] + wave["outn"]) / 2)[window])
         points[expected] = point
     return points
 
@@ -448,6 +451,8 @@ def bench():
         print(f"tran_amp_{key}_v = {point.amplitude:.6g}")
         print(f"model_f_{key}_ghz = {estimate.frequency / 1e9:.6g}")
         print(f"tran_f_{key}_ghz = {point.frequency / 1e9:.6g}")
+        print(f"tran_out_amp_{key}_v = {point.output_amplitude:.6g}")
+        print(f"tran_out_cm_{key}_v = {point.output_common:.6g}")
     print(f"amp_error_pct = {measure.highest(errors):.6g}")
     print(f"pn_1mhz_dbc = {measure.highest(point.phase_noise for point in estimates):.6g}")
     print(f"margin_min = {measure.lowest(point.margin for point in estimates):.6g}")
