@@ -59,8 +59,11 @@ signoff: $(GDS) $(MERGED)
 
 check: test signoff
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+model: $(TABLES)
+	$(PY) -m devtank.model --corner $(CORNER)
+
+datasheet: $(TABLES)
+	$(PY) -m devtank.datasheet
 
 clean:
 	rm -rf build spec
