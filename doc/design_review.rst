@@ -154,7 +154,7 @@ The same review reproduced the band table within 0.5 to 1.3%, the inductor's Q a
 Review of the whole-circuit design
 ----------------------------------
 
-The landed schematic design was read as at a design review: its netlists, benches, measurement code and sizing, and the waveforms of a full sign-off run. The findings on the block bench, the tuning pin, the time step and the stress are answered here. The two on the sizing print (make size against the netlists) and on the losses that averaging carries belong to the model, which is not built yet, and stay on the pending list. Results come from the run of ``signoff run signoff/devtank.toml`` with vco_core extracted (Magic, capacitance only) unless the row says otherwise.
+The landed schematic design was read as at a design review: its netlists, benches, measurement code and sizing, and the waveforms of a full sign-off run. Every finding is answered here. Results come from the run of ``signoff run signoff/devtank.toml`` with vco_core extracted (Magic, capacitance only) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,12 @@ The landed schematic design was read as at a design review: its netlists, benche
      - Fix
      - Test or run
      - Result
+   * - 11
+     - make size printed a 170 um varactor, a 4 x 29.975 um coupling capacitor and 0.337 pF of padding, while the netlists carry 190 um, 5 x 27.9 um and 0.23 pF after the corner and layout trims. Its Kvco table took every tuning point at the band's smallest corner amplitude and printed 765 MHz/V at ff_cold, where the tune bench measured 556.
+     - Documentation of the design; sizing
+     - The committed sizes are stated inputs of the sizing (devtank/size.py), each with its reason, and make size prints them beside what the procedure computes. The ledger, band table, averaged amplitude and Kvco are printed for the design as committed, with the drawn core's wiring loads, and Kvco takes each tuning point at its own averaged amplitude. tests/test_size.py fails where a netlist's pair, varactor, coupling MIM, band-switch MIM, switch, fixed plates or buffer differ from make size's print.
+     - ``make size``; ``pytest tests/test_size.py``
+     - The print matches the netlists (test passes). Without the varactor loss estimate the largest Kvco is 542 MHz/V (high band, ff_cold, 0.85 V), against 517 MHz/V from the tune bench on the extracted core. Band edges at tt as drawn: 2.122 to 2.475 and 2.305 to 2.774 GHz, against 2.145 to 2.480 and 2.341 to 2.779 GHz from the tune bench.
    * - 12
      - The block bench kept its own limit table for a 2.5 and 2.9 mA tail and failed at every corner (tt: 2.177 and 2.568 mA), and nothing ran it.
      - Design's own check (stale)
@@ -190,6 +196,12 @@ The landed schematic design was read as at a design review: its netlists, benche
      - The tune bench keeps one stress trace for each device group and prints stress_pair_v, stress_varactor_v, stress_switch_v and stress_tail_v beside stress_max_v. The architecture document names the switch. The dip of the switch's ends below vss is their on-state swing (the switched capacitor's current through the switch's channel), which only a wider switch, with more off-state capacitance and a smaller band step, would shrink, so it stays.
      - tune at five corners
      - Met: 1.920 V largest (ff_cold), set by the band switch (gsw to an end); the pair reaches 1.840 V (ff_hot), the varactors 1.761 V (ss_cold) and the tail 1.583 V (ff_hot).
+   * - 16
+     - Averaging charged a varactor channel and gate loss of 8 to 10 kOhm that the kit's nfet_01v8 cannot show, and lumped the inductor's loss in series where its netlist splits it with a substrate branch, so it read the tt amplitude at 0.4 V 16 and 17% below the tune bench.
+     - Binding row (model_amplitude)
+     - The model (devtank/model.py) takes the tank's loss and susceptance from an .ac run of the whole VCO with the extracted core and the inductor network as drawn, adds back the pair's small-signal conductance from its swept current, and so carries exactly the losses that the transistors carry. The sizing's inductor is now the drawn network (Q = 10.00 at 2.4 GHz). The silicon loss that the kit leaves out is estimated in the sizing and stated in the datasheet with its effect on amplitude, start-up margin and Kvco. make size prints the averaged amplitude with and without it.
+     - model bench at five corners (tt judged)
+     - Met: amp_error_pct 7.56% at tt (model 1.203 and 1.232 V against 1.283 and 1.333 V at 0.4 V), 6.1 to 10.3% at the other corners. The silicon estimate takes 6.9% (low band) and 9.5% (high band) off the averaged amplitude at 0.4 V as drawn.
 
 Review of the drawn core
 ------------------------

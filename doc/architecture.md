@@ -38,7 +38,7 @@ One block is one SPICE file under circuits/. vco_core holds the pair, the varact
 | Block | Ports | Content |
 |---|---|---|
 | inductor | tp tn ct vss | Lumped model in the form of the inductor model of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Section 2.1): 3.0 nH and 4.125 Ohm per half, 8 fF across the terminals, 40 fF of oxide to a substrate branch of 600 Ohm in parallel with 60 fF at each terminal. Q is 10 at 2.4 GHz with the substrate loss; the parallel loss is 772 Ohm at 2.15 GHz and 1.2 kOhm at 2.75 GHz. Not drawn. |
-| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.19 um at ss, 1.71 V, 85 C, low band, 0.4 V. One dummy finger at each end of the row, gate and source on vss, drain on tp. |
+| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.18 um at ss, 1.71 V, 85 C, low band, 0.4 V, that the first sizing found with a series-loss inductor. With the inductor network as drawn the sizing now finds 8.71 um, and the committed pair is 3.09 times the 8.93 um minimum of the tank as drawn. One dummy finger at each end of the row, gate and source on vss, drain on tp. |
 | varactor | tp tn gp gn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates. Ten MIM plates of 30 um (18 pF) bypass vtune to vss. |
 | band_switch | tp tn sp sn gsw band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
 | tank_cap | tp tn vss | Two MIM plates of 7.4 um across the tank in opposite orientation, 0.23 pF differential in all. |
@@ -73,6 +73,37 @@ The largest terminal voltage of any core device is 1.74 to 1.92 V, and the band 
 ## Start-up and enable
 
 The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the five corners, and within 1.9 ns at the low-supply crossings (bias bench). With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 7.1 ns after the edge at typical and 8.8 ns at ss_hot on the extracted core.
+
+## Model
+
+The model (devtank/model.py) writes the tank as the second-order system of the first reference, C(v) dv/dt = i(v) - G v - iL with L diL/dt = v, and takes every parameter from block simulations at the corner in question (benches/model/).
+
+| Deck | Run | What the model takes |
+|---|---|---|
+| pair.sp | Core and bias with the tank held at vdd +/- v/2, v swept over +/-2.2 V, in each band | The pair's delivered current i(v) with the tail as biased, and its slope at zero |
+| tank.sp | The whole VCO at its operating point, a differential AC current into the tank, 1.8 to 3.0 GHz, 13 tuning points in each band | The tank's susceptance B(f) and, with the pair's slope added back, its loss G(f), the inductor network and every transistor's loss included; vvar |
+| noise.sp | .noise at the same operating points, with the pin source resistors and the reference noiseless | The device noise at the carrier, referred to a current into the tank, and the noise of the varactor gates' mean against vtune from 1 kHz to 100 MHz |
+| C-V | The sweep of make tables at the corner | The varactor's charge against gate voltage and vtune, and the MIM capacitance per area |
+
+The varactor pair's large-signal capacitance at amplitude A is the describing function of its charge through the coupling capacitor, with the gate mean held at vvar and the drawn core's gate and plate loads (devtank/tank.py, shared with the sizing). The model adds its change from the small-signal value to the measured susceptance, so the frequency is the zero of B(f) + 2 pi f (Ceff(A) - Ceff(0)). The amplitude is the first-order average (Section 6.1): the fundamental of i(A cos t) over A equals G at that frequency, iterated with the frequency. The start-up margin is the pair's small-signal conductance over G. Between the 0.1 V points of the decks the model interpolates the measured part linearly and evaluates the varactor at the exact vtune, so its Kvco at 10 mV steps has no kinks at the table's grid.
+
+The phase noise is Leeson's estimate, 2 F k T / P (1 + (f / (2 Q fm))^2), with P = A^2 G / 2, the loaded Q = f / (2 G) dB/df taken from the .ac run, and F the tank-referred device noise over 4 k T G. The gates' noise adds Kvco^2 S / (2 fm^2). The estimate leaves out the flicker noise's upconversion, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise, and it takes the device noise at the operating point rather than over the cycle. It is therefore an estimate.
+
+The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, and pn_1mhz_dbc, the highest estimate over the 26 points. One corner takes 95 to 150 s.
+
+| Corner | Amplitude error, largest (%) | Frequency, model against transistors (%) | Phase noise at 1 MHz, highest (dBc/Hz) | Start-up margin, least | Noise factor, largest |
+|---|---|---|---|---|---|
+| tt | 7.6 | -1.08 to -0.01 | -118.1 | 3.12 | 8.5 |
+| ss_hot | 8.2 | -1.00 to -0.12 | -118.3 | 2.52 | 7.5 |
+| ss_cold | 10.3 | -1.52 to -0.52 | -118.2 | 3.20 | 9.1 |
+| ff_hot | 6.1 | -0.59 to +0.45 | -117.7 | 3.27 | 8.7 |
+| ff_cold | 7.0 | -1.14 to +0.14 | -117.6 | 3.94 | 10.2 |
+
+The model reads the amplitude 4 to 10% low at 0.4 V and within 6% elsewhere. The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
+
+The kit's nfet_01v8 model shows no channel or gate resistance (rgatemod = 0, trnqsmod = 0), so neither the transistors nor the model carry the varactor's channel loss. The sizing estimates it from the triode conductance of the L = 0.5 um table. At 0.4 V it is 9 to 10 kOhm and takes 7% (low band) and 9.5% (high band) off the amplitude at tt. Near 0.8 V, where the channel is barely inverted at the mean gate bias, the small-signal estimate falls to 1.2 to 1.4 kOhm and would take 38 to 47% off the amplitude and raise Kvco to 807 MHz/V. That estimate takes the channel at its mean bias through a swing of more than 1 V, so it probably overstates the loss, but nothing here has checked it. It stays a risk for silicon, and the datasheet states it.
+
+`python -m devtank.model --band 1 --vtune 0.8 --corner ff` runs the decks at one corner (extracted core when `make extract` has run, the C-V table of `make tables`) and prints the four figures of one point, and `make model CORNER=...` prints both bands at 0.1 V steps.
 
 ## Crossings
 
@@ -110,7 +141,8 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress by device group, output amplitude, supply current, band-change error, gate offset, vtune ripple |
 | startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
-| bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail and buffer current 1.8 us after en falls |
+| bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail, buffer and whole supply current 1.8 us after en falls, and the whole supply current with en high and iref open |
+| model | Block decks, the model, and the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band (see Model) | model against transistor amplitude, phase-noise estimate, start-up margin, output amplitude and common mode at the six points |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
 Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations) took 10 minutes.
@@ -124,6 +156,7 @@ Each bench runs all its points in one ngspice session, with alter and a loop, so
 - The tune bench corrects the varactor gates' charge per tuning point.
 - The varactor feeds are twelve segments each.
 - The core is drawn. The fixed plates are 7.4 um (0.23 pF) to re-centre the bands on the extraction, and vtune has an 18 pF bypass inside the core.
+- The model takes the tank's loss from an .ac run of the whole VCO rather than from the sizing's loss equations, so it carries the losses that the transistors carry.
 
 ## Notes for the band search
 

@@ -79,3 +79,20 @@ Each piece of the core was checked alone with `signoff run --only drc,lvs` befor
 - Dummy fingers on diffusion are kept by LVS as devices unless every terminal is one net, so the varactors and the switch have poly stripes beside their rows instead, and the pair's end dummies are in its schematic.
 
 The joined core passed Magic's and KLayout's DRC and netgen's LVS on its first run.
+
+## The schematic alone no longer places the bands
+
+Once the fixed plates were cut to 7.4 um for the drawn core's wiring, the committed design without that wiring sits high. `make size` puts the schematic at 2.256 to 2.691 GHz (low band) and 2.502 to 3.113 GHz (high band) at tt, above the 2.25 GHz bottom, and 2.122 to 2.475 and 2.305 to 2.774 GHz with the drawn core's loads. The sizing therefore states the extraction's loads (45 fF across the tank, 118 fF on each varactor gate, 357 fF across each coupling column, 62 fF on each switch end, 16 fF across each band-switch MIM) as inputs, and every row is judged on the extracted core. By the sizing, a schematic-only tune run would miss band_bottom; no such run was made after the cut.
+
+## Circuit slips that the model row does not see
+
+The second planted fault had to move a figure of the model, and the first three slips tried at tt on the model bench were not caught by the model row, because the model and the transistors moved together:
+- the vmid divider's top resistor returned to vss, so the band switch's ends sit at 0 V when it is open (amplitude error 7.6%, against 7.6% without the slip);
+- one buffer follower's gate and drain swapped, so its drain sits on tp (6.7%), where the output amplitude falls to 0.37 to 0.44 V and the output rows would catch it;
+- the vbc decoupling capacitor drawn at 2.2 um instead of 22 um (8.3%).
+
+The model's small-signal loss comes from the whole VCO's .ac run, so any slip that changes a loss or a capacitance at the operating point reaches it too. The slip kept as the fault, the tail mirror's diode drawn with four fingers instead of two, halves the tail current. The bias rows catch it at every corner, and the model row catches it at tt (16.3%), because at half the current the model's quasi-static tail reads the amplitude further low.
+
+## Bench lines that ngspice refused
+
+Three lines of the new decks failed on their first run. ngspice does not evaluate braces in .control, so the pair deck's sweep limits are written as an offset source about a fixed common mode. A B source gives no branch current, so the current into tn is read through a zero-volt source in series. In the bias deck, a second tran made the first run's vectors unreachable, so its figures are echoed before the second run starts.
