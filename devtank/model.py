@@ -207,6 +207,8 @@ class Model:
             self.loss[band] = blocks.admittance[band].real + self.pair_conductance[band]
         if any(np.any(self.loss[band] <= 0) for band in BANDS):
             raise ModelError(f"{blocks.corner}: tank loss is not positive over the admittance sweep")
+        self.splines = {id(table): CubicSpline(TUNING, table, axis=0)
+                        for tables in (self.rest, self.loss) for table in tables.values()}
 
     def _pair(self, band):
         voltage = self.blocks.pair_voltage[band]
@@ -220,12 +222,13 @@ class Model:
         return current
 
     def _between(self, table, vtune, frequency):
-        """A table over TUNING and the sweep frequency, linear in vtune and cubic in frequency."""
+        """A table over TUNING and the sweep frequency, cubic in both.
+
+        Linear steps in vtune would put a kink in Kvco at every 0.1 V point, because the
+        varactor's part is taken out of the table and evaluated at the exact vtune."""
         if not TUNING[0] - 1e-9 <= vtune <= TUNING[-1] + 1e-9:
             raise ModelError(f"vtune {vtune:g} V is outside 0.4 to 1.6 V")
-        index = min(int(np.searchsorted(TUNING, vtune, side="right")) - 1, len(TUNING) - 2)
-        weight = (vtune - TUNING[index]) / (TUNING[index + 1] - TUNING[index])
-        row = (1 - weight) * table[index] + weight * table[index + 1]
+        row = self.splines[id(table)](vtune)
         return float(CubicSpline(self.blocks.frequency, row)(frequency))
 
     # Varactor pair

@@ -22,7 +22,7 @@ devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synth
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). `bash .ci/run` in a clean clone gave the same figures. The model that the model row needs does not exist yet.
+Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). The model rows compare devtank's model (`python -m devtank.model`) with a transient of that same circuit at six points of each corner, and the phase noise is the model's estimate from .noise device noise. doc/datasheet.md gives every figure with its limit, worst corner, source and run.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Every figure below comes from one run of `signoff run signoff/devtank.toml` at t
 | Start-up time to 90% | at most 50 ns | 7.1 | 8.8 (ss_hot) | extracted layout | met |
 | Start-up time, 10 mismatch samples | at most 50 ns | | 7.2 (tt, sample 2) | extracted layout | met |
 | Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | extracted layout | met |
-| Model amplitude against the extracted core | at most 15% | | | model | pending: the model is not built |
-| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | | | model | pending: the model is not built |
+| Model amplitude against the extracted core | at most 15% | 7.6 | 7.6 (tt) | model against the extracted core | met |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -118.1 | -117.6 (ff_cold) | model estimate | met |
 | Third harmonic of the tank (stretch) | at most -25 dBc | -34.5 | -34.5 (tt) | extracted layout | met |
 | Top of the high band, core alone | at least 2.65 GHz | | 2.702 (ss_hot) | extracted layout | met |
 | Band-change settling, 50 ns after the edge | at most 1% | 0.082 | 0.146 (ss_hot) | extracted layout | met |
@@ -50,7 +50,7 @@ Every figure below comes from one run of `signoff run signoff/devtank.toml` at t
 | Tail current with en low | at most 1 uA | 0.008 | 0.167 (ss_cold) | extracted layout | met |
 | Buffer current with en low | at most 1 uA | 0.006 | 0.007 (ss_hot) | extracted layout | met |
 
-The last eight rows are the design's own. signoff/pending lists every row, part and planted fault that is not met or not built yet, with its reason.
+The last eight rows are the design's own. signoff/pending lists every row and part that is not met or not built yet, with its reason. Only the counter-based band search, the specification's later work, is on it.
 
 ![vco_core layout](doc/layout.png)
 
@@ -61,7 +61,7 @@ The core (`make layout`, layout/vco_core.py) is clean in Magic's and KLayout's D
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
-| en | input | 1.8 V CMOS | High enables the tail and the buffer. vvar and vmid stay on while en is low. |
+| en | input | 1.8 V CMOS | High enables the tail and the buffer. The bias mirror, vvar and vmid stay on while en is low, about 0.43 mA at tt (bias bench). |
 | band | input | 1.8 V CMOS | Low selects the low band. The frequency is within 1% 50 ns after a change and settles its last few MHz over about 100 us. |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output. 18 pF to vss inside the core. Behind a 1 kOhm source it ripples by at most 9.2 mV peak to peak (tune bench, ff_cold). |
 | iref | input | 20 uA | Sunk by the bias block. |
@@ -77,10 +77,12 @@ make sim CORNER=ss BAND=0   # ss (ss_hot), ff (ff_hot) or any corner name; band 
 make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another supply, TEMP or passive corner
 make sim CORNER=ss EXTRACTED=1   # the same with the drawn core's extraction (after make extract)
 make check                  # the tests, then signoff run on every configuration in signoff/
+make model CORNER=ff_cold   # the model at one corner, both bands
+make datasheet              # doc/datasheet.md and doc/plots from the last make signoff
 ```
 
-`python -m devtank.sim --bench startup` (or `--bench bias`) runs the start-up or bias bench the same way, and `--step 0.625` reruns the tune bench at another time step. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the capacitance ledger, the Andronov-Hopf minimum pair width, the amplitude by averaging and the large-signal Kvco) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). `make sim EXTRACTED=1` then simulates that netlist in place of the core's schematic. `make model` and `make datasheet` stop with an error, because those parts are not built yet.
+`python -m devtank.sim --bench startup` (or `--bench bias`) runs the start-up or bias bench the same way, and `--step 0.625` reruns the tune bench at another time step. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the Andronov-Hopf minimum pair width, the committed sizes beside the sized ones with the reason for each, and the ledger, band edges, averaged amplitude and large-signal Kvco of the design as committed, with and without the silicon varactor loss estimate) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). `make sim EXTRACTED=1` then simulates that netlist in place of the core's schematic. `make model CORNER=...` runs the model's block decks at a corner and prints both bands at 0.1 V steps, and `python -m devtank.model --band 1 --vtune 0.8 --corner ff` prints the frequency, amplitude, start-up margin and phase-noise estimate of one point, each marked as a model figure. The model reads the extraction when `make extract` has run, and the C-V table of `make tables`. `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` and fresh model runs.
 
 ## Documents
 
-doc/architecture.md describes the blocks, the frequency plan, the layout and the testbenches, doc/design_review.rst keeps the review findings and the run that covers each, doc/design_notes.md keeps the failures met during the design, and doc/attempts/ records each attempt at a missed row.
+doc/datasheet.md (generated) states every figure with its source and run, the pins' behaviour and the model's records. doc/architecture.md describes the blocks, the frequency plan, the model, the layout and the testbenches, doc/design_review.rst keeps the review findings and the run that covers each, doc/design_notes.md keeps the failures met during the design, and doc/attempts/ records each attempt at a missed row.

@@ -96,3 +96,7 @@ The model's small-signal loss comes from the whole VCO's .ac run, so any slip th
 ## Bench lines that ngspice refused
 
 Three lines of the new decks failed on their first run. ngspice does not evaluate braces in .control, so the pair deck's sweep limits are written as an offset source about a fixed common mode. A B source gives no branch current, so the current into tn is read through a zero-volt source in series. In the bias deck, a second tran made the first run's vectors unreachable, so its figures are echoed before the second run starts.
+
+## A charged common source did not lower the model's largest error
+
+The model reads the amplitude 4 to 10% low at 0.4 V tuning, and a 1 pF capacitor added on the tail node raised the transistors' amplitude there by 7% (low band) and 6% (high band) at tt (model bench's transient deck with the capacitor added, outside CI). A version of the model with that term was built and run at three corners: a second pair deck held the common source as well and swept it (0.2 to 1.4 V), an .ac run gave the tail node's capacitance (0.26 pF at twice the carrier), and the averaging integrated the common source's charge over the cycle. It brought the 0.4 and 1.6 V points to within 3.7% (tt: -0.1% and +0.3% at 0.4 V) but put the 1.0 V points 7 to 10% high, where the quasi-static model is within 6%, so the largest error rose at tt (9.0% against 7.6%) and ff_hot (9.7% against 6.1%) and fell only at ss_cold (7.9% against 10.3%). The remaining error at 1.0 V, where the varactor's C-V is steepest, points at a varactor term that first-order averaging takes only through the effective capacitance. With the planted tail-diode fault the held-source sweep also needed gmin stepping at every point and did not finish within five minutes. The model therefore keeps the quasi-static pair, and the row is met with it.
