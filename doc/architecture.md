@@ -89,17 +89,19 @@ The varactor pair's large-signal capacitance at amplitude A is the describing fu
 
 The phase noise is Leeson's estimate, 2 F k T / P (1 + (f / (2 Q fm))^2), with P = A^2 G / 2, the loaded Q = f / (2 G) dB/df taken from the .ac run, and F the tank-referred device noise over 4 k T G. The gates' noise adds Kvco^2 S / (2 fm^2). The estimate leaves out the flicker noise's upconversion, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise, and it takes the device noise at the operating point rather than over the cycle. It is therefore an estimate.
 
-The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, and pn_1mhz_dbc, the highest estimate over the 26 points. One corner takes 95 to 150 s.
+The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, and pn_1mhz_dbc, the highest estimate over the 26 points. One corner takes 70 to 110 s. The table below comes from the last `signoff run signoff/devtank.toml`.
 
 | Corner | Amplitude error, largest (%) | Frequency, model against transistors (%) | Phase noise at 1 MHz, highest (dBc/Hz) | Start-up margin, least | Noise factor, largest |
 |---|---|---|---|---|---|
 | tt | 7.6 | -1.08 to -0.01 | -118.1 | 3.12 | 8.5 |
-| ss_hot | 8.2 | -1.00 to -0.12 | -118.3 | 2.52 | 7.5 |
-| ss_cold | 10.3 | -1.52 to -0.52 | -118.2 | 3.20 | 9.1 |
+| ss_hot | 8.2 | -1.00 to -0.12 | -118.2 | 2.52 | 7.5 |
+| ss_cold | 10.3 | -1.52 to -0.52 | -118.1 | 3.20 | 9.1 |
 | ff_hot | 6.1 | -0.59 to +0.45 | -117.7 | 3.27 | 8.7 |
-| ff_cold | 7.0 | -1.14 to +0.14 | -117.6 | 3.94 | 10.2 |
+| ff_cold | 7.0 | -1.14 to +0.14 | -117.5 | 3.94 | 10.2 |
 
-The model reads the amplitude 4 to 10% low at 0.4 V and within 6% elsewhere. The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
+The model reads the amplitude 4 to 10% low at 0.4 V and within 6% elsewhere. The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. A version of the model that charges the common source over the cycle fixed the 0.4 V points but read the 1.0 V points 7 to 10% high, so the largest error did not fall and the quasi-static pair stays (see "A charged common source did not lower the model's largest error" in the design notes). With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
+
+The model's Kvco at 10 mV steps runs 2 to 15% above the tune bench's 0.1 V figure, most at the cold corners (567 against 493 MHz/V at ss_cold, 581 against 518 MHz/V at ff_cold), where the model's amplitude is furthest below the transistors' and so smooths the varactor's C-V less. It stays under 600 MHz/V at every corner, and the datasheet gives both figures.
 
 The kit's nfet_01v8 model shows no channel or gate resistance (rgatemod = 0, trnqsmod = 0), so neither the transistors nor the model carry the varactor's channel loss. The sizing estimates it from the triode conductance of the L = 0.5 um table. At 0.4 V it is 9 to 10 kOhm and takes 7% (low band) and 9.5% (high band) off the amplitude at tt. Near 0.8 V, where the channel is barely inverted at the mean gate bias, the small-signal estimate falls to 1.2 to 1.4 kOhm and would take 38 to 47% off the amplitude and raise Kvco to 807 MHz/V. That estimate takes the channel at its mean bias through a swing of more than 1 V, so it probably overstates the loss, but nothing here has checked it. It stays a risk for silicon, and the datasheet states it.
 
