@@ -12,7 +12,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from devtank import hopf, measure, raw, tables, tank
+from devtank import hopf, measure, raw, sim, tables, tank
 from devtank.corners import ROOT, corner
 from devtank.spice import SimulationError, header, run
 
@@ -332,14 +332,15 @@ class Model:
         """Operating point with Kvco and the phase-noise estimate at the offsets."""
         point = self.operating(band, vtune)
         point.kvco = self.kvco(band, vtune)
-        noise = [phase_noise(point.frequency, point.amplitude, point.conductance, point.quality,
-                             point.noise_factor, self.temperature, offset, point.kvco,
-                             self.gate_noise(band, vtune, offset)) for offset in offsets]
+
+        def at(offset):
+            return phase_noise(point.frequency, point.amplitude, point.conductance, point.quality,
+                               point.noise_factor, self.temperature, offset, point.kvco,
+                               self.gate_noise(band, vtune, offset))
+
         point.gate_noise = self.gate_noise(band, vtune, OFFSET)
-        point.phase_noise = phase_noise(point.frequency, point.amplitude, point.conductance, point.quality,
-                                        point.noise_factor, self.temperature, OFFSET, point.kvco,
-                                        point.gate_noise)
-        return point, np.array(noise)
+        point.phase_noise = at(OFFSET)
+        return point, np.array([at(offset) for offset in offsets])
 
 
 def leeson(frequency, power, quality, noise_factor, temperature, offset):
@@ -468,8 +469,6 @@ def bench():
 
 def load_corner(name, schematic=False, report=print):
     """Block simulations of a corner for the command line, with the C-V table of make tables."""
-    from devtank import sim
-
     each = corner(SHORT_NAMES.get(name, name))
     path = tables.OUTPUT / f"{each.name}.npz"
     if not path.exists():

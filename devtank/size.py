@@ -11,12 +11,14 @@ from scipy.optimize import brentq, fsolve
 
 from devtank import hopf
 from devtank.corners import corner, corners
-from devtank.tank import (amplitude_at, BANDS, BUFFER_CURRENT, BUFFER_GM_ID, BUFFER_LENGTH, buffer_capacitance,
-                          Design, fixed_parts, inductor_admittance, INDUCTOR_HALF, INDUCTOR_HALF_RESISTANCE,
-                          inductor_quality, Kit, operating_source, OXIDE_CAPACITANCE, pair_current, PAIR_LENGTH,
-                          Q_FREQUENCY, SUBSTRATE_CAPACITANCE, SUBSTRATE_RESISTANCE, SWITCH_LENGTH, switch_parts,
-                          switch_resistance, tank, TUNING_POINTS, varactor_capacitance, varactor_gate_peak,
-                          VARACTOR_LENGTH, varactor_loss, varactor_resistance, VVAR, WINDING_CAPACITANCE)
+from devtank.tank import (amplitude_at, BANDS, BUFFER, buffer_capacitance, BUFFER_CURRENT, BUFFER_GM_ID,
+                          BUFFER_LENGTH, COUPLING, Design, DRAWN, fixed_parts, FIXED_PLATES, inductor_admittance,
+                          INDUCTOR_HALF, INDUCTOR_HALF_RESISTANCE, inductor_quality, Kit, operating_source,
+                          OXIDE_CAPACITANCE, PAIR, pair_current, PAIR_LENGTH, Q_FREQUENCY, SCHEMATIC,
+                          SUBSTRATE_CAPACITANCE, SUBSTRATE_RESISTANCE, SWITCH, SWITCH_LENGTH, SWITCH_MIM,
+                          switch_parts, switch_resistance, tank, TUNING_POINTS, VARACTOR, varactor_capacitance,
+                          varactor_gate_peak, VARACTOR_LENGTH, varactor_loss, varactor_resistance, VVAR,
+                          WINDING_CAPACITANCE)
 
 # Frequency plan at typical (Hz)
 TOP_FREQUENCY = 2.81e9
@@ -53,15 +55,6 @@ KVCO_AMPLITUDE = 1.0
 STRESS_CEILING = 1.7
 LOWEST_TAIL = 0.3e-3
 
-# Committed sizes as drawn in circuits/ (um, MIMs as count, w, l)
-PAIR = (27.58, 14)
-VARACTOR = (190.0, 38)
-COUPLING = (5, 27.9, 27.9)
-SWITCH_MIM = (1, 13.3, 13.3)
-SWITCH = (100.0, 50)
-FIXED_PLATES = (2, 7.4, 7.4)
-BUFFER = (16.0, 4)
-
 # Why each committed size stands where it does
 REASONS = {
     "pair": "three times the 9.18 um Andronov-Hopf minimum at ss_hot that the first sizing found with a "
@@ -75,26 +68,6 @@ REASONS = {
                  "wiring and plate parasitics add about 0.1 pF",
     "buffer follower": "the sizing's width rounded up to four 4 um fingers",
 }
-
-# Drawn core's wiring, from the Magic extraction of vco_core (F)
-# The fixed plates were cut for these loads. Each tank line has 61 fF to nets at AC ground and
-# 15 fF to the other line. Each varactor gate has 88 fF to vss, mostly the coupling plates' met3
-# bottom plate, and 28 fF to vtune. Each switch end has 19 fF to ground and 21.5 fF across the
-# switch, which counts twice against the virtual ground. Magic also counts the met4 over each
-# MIM as capacitance across it, and the simulated extraction keeps it.
-DRAWN_LINE_LOAD = 45e-15
-DRAWN_GATE_LOAD = 118e-15
-DRAWN_COUPLING_SHUNT = 357e-15
-DRAWN_SWITCH_END_LOAD = 62e-15
-DRAWN_SWITCH_SHUNT = 16e-15
-
-# Committed tank, as the schematic and as drawn
-SCHEMATIC = Design(inductance=2 * INDUCTOR_HALF, varactor_width=VARACTOR[0], coupling=COUPLING,
-                   switch_mim=SWITCH_MIM, switch_width=SWITCH[0], pair_width=PAIR[0], buffer_width=BUFFER[0],
-                   padding=FIXED_PLATES)
-DRAWN = replace(SCHEMATIC, line_load=DRAWN_LINE_LOAD, gate_load=DRAWN_GATE_LOAD,
-                coupling_shunt=DRAWN_COUPLING_SHUNT, switch_end_load=DRAWN_SWITCH_END_LOAD,
-                switch_shunt=DRAWN_SWITCH_SHUNT)
 
 # Frequencies of the inductor table (Hz)
 INDUCTOR_FREQUENCIES = (2.2e9, 2.4e9, 2.7e9)

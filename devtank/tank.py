@@ -1,6 +1,6 @@
 """Tank equations shared by the sizing and the model"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -177,11 +177,39 @@ class Design:
     switch_shunt: float = 0.0
 
 
+# Committed sizes as drawn in circuits/ (um, MIMs as count, w, l)
+PAIR = (27.58, 14)
+VARACTOR = (190.0, 38)
+COUPLING = (5, 27.9, 27.9)
+SWITCH_MIM = (1, 13.3, 13.3)
+SWITCH = (100.0, 50)
+FIXED_PLATES = (2, 7.4, 7.4)
+BUFFER = (16.0, 4)
+
+# Drawn core's wiring, from the Magic extraction of vco_core (F)
+# The fixed plates were cut for these loads. Each tank line has 61 fF to nets at AC ground and
+# 15 fF to the other line. Each varactor gate has 88 fF to vss, mostly the coupling plates' met3
+# bottom plate, and 28 fF to vtune. Each switch end has 19 fF to ground and 21.5 fF across the
+# switch, which counts twice against the virtual ground. Magic also counts the met4 over each
+# MIM as capacitance across it, and the simulated extraction keeps it.
+DRAWN_LINE_LOAD = 45e-15
+DRAWN_GATE_LOAD = 118e-15
+DRAWN_COUPLING_SHUNT = 357e-15
+DRAWN_SWITCH_END_LOAD = 62e-15
+DRAWN_SWITCH_SHUNT = 16e-15
+
+# Committed tank, as the schematic and as drawn
+SCHEMATIC = Design(inductance=2 * INDUCTOR_HALF, varactor_width=VARACTOR[0], coupling=COUPLING,
+                   switch_mim=SWITCH_MIM, switch_width=SWITCH[0], pair_width=PAIR[0], buffer_width=BUFFER[0],
+                   padding=FIXED_PLATES)
+DRAWN = replace(SCHEMATIC, line_load=DRAWN_LINE_LOAD, gate_load=DRAWN_GATE_LOAD,
+                coupling_shunt=DRAWN_COUPLING_SHUNT, switch_end_load=DRAWN_SWITCH_END_LOAD,
+                switch_shunt=DRAWN_SWITCH_SHUNT)
+
+
 def committed_design(drawn=True):
     """The tank as committed in circuits/, with the drawn core's wiring unless drawn is False."""
-    # Import here because the sizing, which states the committed sizes, imports this module
-    from devtank import size
-    return size.DRAWN if drawn else size.SCHEMATIC
+    return DRAWN if drawn else SCHEMATIC
 
 
 
