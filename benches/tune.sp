@@ -105,38 +105,28 @@ while run < 28
   let gn = v(xdut.xcore.gn)
   let vvar = v(xdut.vvar)
 
-  * worst terminal voltage of each core device group, as running elementwise maxima
-  * pair: drain-source and drain-gate; varactors: gate to channel; band switch: gate to either
-  * end and across; tail: the cascodes' drain-source, gate-source and gate-drain
-  let tail = v(xdut.xcore.tail)
-  let sp = v(xdut.xcore.sp)
-  let sn = v(xdut.xcore.sn)
-  let gsw = v(xdut.xcore.gsw)
-  let main = v(xdut.xcore.main)
-  let extra = v(xdut.xcore.extra)
-  let cascode = v(xdut.vbc)
-  let stress_pair = abs(tp - tail)
-  let across = abs(tn - tail)
-  let stress_pair = (stress_pair + across + abs(stress_pair - across)) / 2
-  let across = abs(tp - tn)
-  let stress_pair = (stress_pair + across + abs(stress_pair - across)) / 2
-  let stress_varactor = abs(gp - vtune)
-  let across = abs(gn - vtune)
-  let stress_varactor = (stress_varactor + across + abs(stress_varactor - across)) / 2
-  let stress_switch = abs(gsw - sp)
-  let across = abs(gsw - sn)
-  let stress_switch = (stress_switch + across + abs(stress_switch - across)) / 2
-  let across = abs(sp - sn)
-  let stress_switch = (stress_switch + across + abs(stress_switch - across)) / 2
-  let stress_tail = abs(tail - main)
-  let across = abs(cascode - main)
-  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
-  let across = abs(tail - extra)
-  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
-  let across = abs(tail - cascode)
-  let stress_tail = (stress_tail + across + abs(stress_tail - across)) / 2
+  * core nets, every terminal of a core device but vss
+  * The post takes each device's gate-source, gate-drain and drain-source voltage from these.
+  let core_tp = v(xdut.tp)
+  let core_tn = v(xdut.tn)
+  let core_vtune = v(vtune)
+  let core_band = v(band)
+  let core_vmid = v(xdut.vmid)
+  let core_vbn = v(xdut.vbn)
+  let core_vbc = v(xdut.vbc)
+  let core_vdd = v(vdd)
+  let core_gp = v(xdut.xcore.gp)
+  let core_gn = v(xdut.xcore.gn)
+  let core_tail = v(xdut.xcore.tail)
+  let core_sp = v(xdut.xcore.sp)
+  let core_sn = v(xdut.xcore.sn)
+  let core_gsw = v(xdut.xcore.gsw)
+  let core_feed = v(xdut.xcore.feed)
+  let core_main = v(xdut.xcore.main)
+  let core_extra = v(xdut.xcore.extra)
+  let core_extra_gate = v(xdut.xcore.extra_gate)
 
-  write tune.raw time tp tn outp outn vtune band en idd stress_pair stress_varactor stress_switch stress_tail gp gn vvar
+  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar core_tp core_tn core_vtune core_band core_vmid core_vbn core_vbc core_vdd core_gp core_gn core_tail core_sp core_sn core_gsw core_feed core_main core_extra core_extra_gate
   destroy
   let run = run + 1
 end

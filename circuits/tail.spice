@@ -1,6 +1,6 @@
 * devtank tail source
 
-.subckt tail tail main extra band vbn vbc vss
+.subckt tail tail main extra gate band vbn vbc vss
 
 * main leg, 2.2 mA
 * 22 fingers of 10 um at L = 0.5 um, 11 times the bias diode. 10 uA/um keeps Vdsat near 0.2 V

@@ -11,8 +11,8 @@
 
 xpair tp tn tail vss xcpair
 xvar tp tn gp gn vtune vvar vss varactor
-xswitch tp tn sp sn gsw band vmid vdd vss band_switch
+xswitch tp tn sp sn gsw feed band vmid vdd vss band_switch
 xfixed tp tn vss tank_cap
-xtail tail main extra band vbn vbc vss tail
+xtail tail main extra extra_gate band vbn vbc vss tail
 
 .ends vco_core

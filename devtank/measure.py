@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from devtank import raw
+from devtank import devices as core, raw
 
 WINDOW = 10e-9
 MIN_CROSSINGS = 5
@@ -23,9 +23,8 @@ STARTUP_MIN_AMPLITUDE = 0.2
 STARTUP_SETTLED = 0.02
 STARTUP_FRACTION = 0.9
 SPECTRUM_OVERSAMPLING = 64
-STRESS_GROUPS = ("pair", "varactor", "switch", "tail")
-TUNE_VECTORS = ("time", "tp", "tn", "outp", "outn", "vtune", "band", "en", "idd", "gp", "gn", "vvar",
-                *(f"stress_{group}" for group in STRESS_GROUPS))
+TUNE_VECTORS = ("time", "tp", "tn", "outp", "outn", "vtune", "band", "en", "idd", "gp", "gn", "vvar")
+GROUND = "vss"
 
 
 class MeasureError(RuntimeError):
@@ -259,13 +258,39 @@ def measure_band_change(wave, where):
     return BandChange(band, vtune, tank.frequency, where)
 
 
-def classify(plots, path):
-    """Tuning points, enable-edge runs and band-change runs, told apart by their content."""
+def probed_nets(devices):
+    """The tune bench's vector of each net that a core device's stress reads."""
+    nets = sorted({net for device in devices for pair in device.pairs().values() for net in pair} - {GROUND})
+    hidden = [net for net in nets if "." in net]
+    if hidden:
+        raise MeasureError(f"core devices hang on {', '.join(hidden)}, inside a block, which the tune bench "
+                           f"can't probe; bring each up to a vco_core net")
+    return {net: f"core_{net}" for net in nets}
+
+
+def device_stress(wave, devices, names):
+    """Largest voltage across each terminal pair of each device over one run, keyed by
+    (group, device, pair)."""
+    ground = np.zeros_like(wave["time"])
+    found = {}
+    for device in devices:
+        for pair, (first, second) in device.pairs().items():
+            difference = (ground if first == GROUND else wave[names[first]]) - \
+                (ground if second == GROUND else wave[names[second]])
+            found[(device.group, device.name, pair)] = float(np.max(np.abs(difference)))
+    return found
+
+
+def classify(plots, path, devices=None):
+    """Tuning points, enable-edge runs and band-change runs, told apart by their content, and
+    the stress of every core device in each run."""
+    devices = core.mos_devices() if devices is None else devices
+    names = probed_nets(devices)
     points, enables, changes, stress = [], [], [], []
     for number, plot in enumerate(plots, 1):
         where = f"{path} plot {number}"
-        wave = vectors(plot, TUNE_VECTORS, where)
-        stress.append({group: float(np.max(wave[f"stress_{group}"])) for group in STRESS_GROUPS})
+        wave = vectors(plot, (*TUNE_VECTORS, *names.values()), where)
+        stress.append(device_stress(wave, devices, names))
         en = wave["en"]
         if en[-1] <= 0:
             raise MeasureError(f"{where}: en ends low ({en[-1]:g} V), so the band level is unknown")
@@ -330,8 +355,8 @@ def tune_figures(points, changes, stress):
     figures["amp_min_v"] = lowest(point.amplitude for point in points)
     figures["amp_max_v"] = highest(point.amplitude for point in points)
     figures["stress_max_v"] = highest(value for run in stress for value in run.values())
-    for group in STRESS_GROUPS:
-        figures[f"stress_{group}_v"] = highest(run[group] for run in stress)
+    for group in sorted({key[0] for run in stress for key in run}):
+        figures[f"stress_{group}_v"] = highest(value for run in stress for key, value in run.items() if key[0] == group)
     figures["out_amp_min_v"] = lowest(point.output_amplitude for point in points)
     figures["idd_ma"] = highest(point.current for point in points) * 1e3
 
@@ -367,11 +392,21 @@ def tune_table(points):
     return lines
 
 
-def tune(folder):
-    path = folder / "tune.raw"
-    points, _, changes, stress = classify(raw.read(path), path)
+def worst_stress(stress):
+    """The device and terminal pair of the largest stress, as a line for the table."""
+    value, (group, name, pair), number = max((value, key, number) for number, run in enumerate(stress, 1)
+                                             for key, value in run.items())
+    return f"largest stress {value:.4f} V: {name} ({group}) {pair}, plot {number}"
+
+
+def tune(folder, schematic=core.CORE, paths=None):
+    """Figures of a tune run, from folder/tune.raw or from the raw files of a run split over workers."""
+    paths = [folder / "tune.raw"] if paths is None else paths
+    plots = [plot for path in paths for plot in raw.read(path)]
+    where = paths[0] if len(paths) == 1 else f"{folder} ({len(paths)} raw files)"
+    points, _, changes, stress = classify(plots, where, core.mos_devices(path=schematic))
     figures, problems = tune_figures(points, changes, stress)
-    return figures, problems, tune_table(points)
+    return figures, problems, tune_table(points) + [worst_stress(stress)]
 
 
 # Startup bench
@@ -475,6 +510,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--table", action="store_true", help="also print one row per tuning point (tune)")
+    parser.add_argument("--core", type=Path, default=core.CORE,
+                        help="schematic whose vco_core devices the stress figures cover (tune)")
     options = parser.parse_args(argv)
 
     folder = options.folder or os.environ.get("SIGNOFF_DIR")
@@ -482,7 +519,10 @@ def main(argv=None):
         print(f"{options.bench}: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures, problems, table = BENCHES[options.bench](Path(folder))
+        if options.bench == "tune":
+            figures, problems, table = tune(Path(folder), options.core)
+        else:
+            figures, problems, table = BENCHES[options.bench](Path(folder))
     except (raw.RawError, MeasureError, ValueError) as error:
         print(f"{options.bench}: error: {error}", file=sys.stderr)
         return 1

@@ -62,10 +62,11 @@ REASONS = {
     "varactor": "widened from the ledger's 170 um so that the bands cover the 4% MIM corner spread "
                 "of the first corner runs",
     "coupling MIM": "five plates for the wider varactor, about ten times its largest capacitance",
-    "band-switch MIM": "the ledger's switched MIM as first sized",
+    "band-switch MIM": "widened from the ledger's 13.3 um to 13.8 um, which puts the low band's bottom about "
+                       "33 MHz inside its limit on the extracted core",
     "band switch": f"as sized, at most {SWITCH_RESISTANCE:g} Ohm on at {SWITCH_CORNER}",
-    "fixed MIM": "two plates of opposite orientation, cut from 8.6 um to 7.4 um because the drawn core's "
-                 "wiring and plate parasitics add about 0.1 pF",
+    "fixed MIM": "two plates of opposite orientation, cut from 8.6 um to 7.6 um because the drawn core's "
+                 "wiring adds about 0.1 pF; 7.6 um puts the high band's top about 37 MHz inside its limit",
     "buffer follower": "the sizing's width rounded up to four 4 um fingers",
 }
 

@@ -181,22 +181,22 @@ class Design:
 PAIR = (27.58, 14)
 VARACTOR = (190.0, 38)
 COUPLING = (5, 27.9, 27.9)
-SWITCH_MIM = (1, 13.3, 13.3)
+SWITCH_MIM = (1, 13.8, 13.8)
 SWITCH = (100.0, 50)
-FIXED_PLATES = (2, 7.4, 7.4)
+FIXED_PLATES = (2, 7.6, 7.6)
 BUFFER = (16.0, 4)
 
-# Drawn core's wiring, from the Magic extraction of vco_core (F)
-# The fixed plates were cut for these loads. Each tank line has 61 fF to nets at AC ground and
-# 15 fF to the other line. Each varactor gate has 88 fF to vss, mostly the coupling plates' met3
-# bottom plate, and 28 fF to vtune. Each switch end has 19 fF to ground and 21.5 fF across the
-# switch, which counts twice against the virtual ground. Magic also counts the met4 over each
-# MIM as capacitance across it, and the simulated extraction keeps it.
-DRAWN_LINE_LOAD = 45e-15
+# Drawn core's wiring, from the Magic extraction of vco_core with each MIM's own plate overlap removed (F)
+# Each tank line has about 60 fF to nets at AC ground, the tail included, and 5 fF to the other
+# line. Each varactor gate has 118 fF to vss and vtune, mostly the coupling plates' met3 bottom
+# plate. Each switch end has 19 fF to ground and 21.5 fF across the switch, which counts twice
+# against the virtual ground. What is left across each coupling column (22 fF) is the met4 over
+# met3 between its plates.
+DRAWN_LINE_LOAD = 35e-15
 DRAWN_GATE_LOAD = 118e-15
-DRAWN_COUPLING_SHUNT = 357e-15
+DRAWN_COUPLING_SHUNT = 22e-15
 DRAWN_SWITCH_END_LOAD = 62e-15
-DRAWN_SWITCH_SHUNT = 16e-15
+DRAWN_SWITCH_SHUNT = 0.7e-15
 
 # Committed tank, as the schematic and as drawn
 SCHEMATIC = Design(inductance=2 * INDUCTOR_HALF, varactor_width=VARACTOR[0], coupling=COUPLING,

@@ -19,11 +19,17 @@ DUMMY_GAP = (HALF_GAP - LENGTH) / 2
 BUS = (2.5, 4.2)
 
 # Capacitors and rails
-SWITCHED = 13.3
-FIXED = 7.4
+SWITCHED = 13.8
+FIXED = 7.6
 SWITCHED_Y = SWITCH_BASE + (2 * HALF + HALF_GAP) / 2 - SWITCHED / 2
 FIXED_Y = 75.0
 RAIL = (10.0, 14.0)
+
+# Gate decoupling above the switch row
+DECAP = 12.0
+DECAP_COUNT = 3
+DECAP_Y = 116.5
+DECAP_PITCH = 13.5
 
 # End feeds
 FEED_LENGTH = 19.0
@@ -82,7 +88,29 @@ def draw_switch(cell):
     rect(cell, "met2", *strap)
 
     # Surround the row with the substrate tap ring
-    tap_ring(cell, -1.85, SWITCH_BASE - 1.75, 1.85, top + 0.8, "p")
+    ring = tap_ring(cell, -1.85, SWITCH_BASE - 1.75, 1.85, top + 0.8, "p")
+    return turned(halves[1].bars["bottom"]), ring
+
+
+def draw_decap(cell, bar, ring):
+    """Draw the gsw decoupling plates above the switch row, bottom plates on gsw and top plates on vss."""
+    plates = [mim(cell, -DECAP / 2, DECAP_Y + index * DECAP_PITCH, DECAP, DECAP, "bottom")
+              for index in range(DECAP_COUNT)]
+
+    # Join the top plates
+    for (lower, _, _), (upper, _, _) in zip(plates, plates[1:]):
+        rect(cell, "met4", -1.0, lower[3] - 0.5, 1.0, upper[1] + 0.5)
+
+    # Carry gsw from the upper end of a gate bar across the tap ring on met3
+    # The bar's met1 stops 0.2 short of the ring, and the via lands clear of the sp and sn straps.
+    x0, _, x1, y1 = bar
+    rect(cell, "met1", x0, y1 - 0.1, x1, y1 + 0.92)
+    via(cell, x0, y1 + 0.22, x1, y1 + 0.92, "met1", "met3")
+    rect(cell, "met3", x0 - 0.015, y1 + 0.22, x1 + 0.015, plates[0][1][3])
+
+    # Drop vss from the first top plate to the ring's top side
+    via(cell, -2.0, ring[3] - 0.41, -0.6, ring[3], "met1", "met4")
+    rect(cell, "met4", -2.0, ring[3] - 0.41, -0.6, plates[0][0][1] + 0.5)
 
 
 def draw_drivers(cell):
@@ -180,7 +208,7 @@ def draw_capacitors(cell):
 
 def draw(cell):
     """Draw the band switch and fixed capacitance into cell in core coordinates and return the landings."""
-    draw_switch(cell)
+    draw_decap(cell, *draw_switch(cell))
     pads = draw_drivers(cell)
     draw_feeds(cell)
     rails = draw_capacitors(cell)

@@ -102,37 +102,37 @@ def draw(cell):
     via(cell, -8.6, cascode_base + 0.4, -6.6, cascode_base + 4.2, "met2", "met3")
     rect(cell, "met3", -8.6, base + 3.2, -6.6, cascode_base + 4.2)
 
-    # Draw the pair row, tp on columns 1, 5, .. 29, tn on 3, 7, .. 27 and the tail between
+    # Draw the pair row, tail on the odd and end columns, tp on 2, 6, .. 26 and tn on 4, 8, .. 28
+    # The end dummies sit wholly on tail, so no dummy spans a tank node and tp and tn get seven
+    # drain columns each.
     pair_base = cascode_ring[3] + RING_GAP + 2 * BAR
     pair = Mos(cell, -7.365, pair_base, 1.97, 0.15, 30, "n", bars=())
-    top_gates = [j for j in range(2, 28) if j % 4 in (2, 3)]
-    bottom_gates = [j for j in range(1, 29) if j % 4 in (0, 1)]
+    top_gates = [j for j in range(3, 29) if j % 4 in (3, 0)]
+    bottom_gates = [j for j in range(1, 27) if j % 4 in (1, 2)]
     for j in top_gates:
         rect(cell, "poly", pair.gates[j], pair.y1, pair.gates[j] + 0.15, pair.y1 + PAIR_BAR_GAP + BAR)
     for j in bottom_gates:
         rect(cell, "poly", pair.gates[j], pair.y - PAIR_BAR_GAP - BAR, pair.gates[j] + 0.15, pair.y)
-    tp_bar = bar(cell, pair.gates[2], pair.gates[27] + 0.15, pair.y1 + PAIR_BAR_GAP)
-    tn_bar = bar(cell, pair.gates[1], pair.gates[28] + 0.15, pair.y - PAIR_BAR_GAP - BAR)
+    tp_bar = bar(cell, pair.gates[3], pair.gates[28] + 0.15, pair.y1 + PAIR_BAR_GAP)
+    tn_bar = bar(cell, pair.gates[1], pair.gates[26] + 0.15, pair.y - PAIR_BAR_GAP - BAR)
     dummy_gate(cell, pair, 0, 0, pair.y1 + PAIR_BAR_GAP)
-    dummy_gate(cell, pair, 29, 30, pair.y1 + PAIR_BAR_GAP)
+    dummy_gate(cell, pair, 29, 30, pair.y - PAIR_BAR_GAP - BAR)
     pair_ring = open_ring(cell, pair.x - RING_GAP, cascode_ring[3], pair.x1 + RING_GAP, pair.y1 + PAIR_BAR_GAP + BAR + RING_GAP)
-    column_to_ring(cell, pair, 0, pair.x - RING_GAP, pair.y + 0.6, pair.y1 - 0.6)
-    column_to_ring(cell, pair, 30, pair.x1 + RING_GAP, pair.y + 0.6, pair.y1 - 0.6)
 
     # Strap each drain net beside the bar of the gates it drives
-    tp_strap = rect(cell, "met2", -13.5, pair.y1 + 0.2, pair.columns[29] + 0.13, pair.y1 + 1.6)
-    tn_strap = rect(cell, "met2", pair.columns[3] - 0.13, pair.y - 1.6, 13.5, pair.y - 0.2)
-    for column in range(1, 30, 4):
+    tp_strap = rect(cell, "met2", -13.5, pair.y1 + 0.2, pair.columns[26] + 0.13, pair.y1 + 1.6)
+    tn_strap = rect(cell, "met2", pair.columns[4] - 0.13, pair.y - 1.6, 13.5, pair.y - 0.2)
+    for column in range(2, 27, 4):
         finger(cell, pair.columns[column], pair.y + 0.3, tp_strap[1], pair.y + 0.385, pair.y1 - 0.13)
-    for column in range(3, 28, 4):
+    for column in range(4, 29, 4):
         finger(cell, pair.columns[column], tn_strap[3], pair.y1 - 0.3, pair.y + 0.13, pair.y1 - 0.385)
     cut_array(cell, "via", 0.15, 0.17, tp_bar[0] + 0.1, tp_bar[1] + 0.07, min(tp_bar[2], tp_strap[2]) - 0.1, tp_bar[3] - 0.07)
     cut_array(cell, "via", 0.15, 0.17, tn_strap[0] + 0.1, tn_bar[1] + 0.07, tn_bar[2] - 0.1, tn_bar[3] - 0.07)
 
     # Run the tail on met3 over the sources and down to the cascodes
-    for column in range(2, 29, 2):
+    for column in [0, *range(1, 30, 2), 30]:
         source_stack(cell, pair.columns[column], pair.y + 0.5, pair.y1 - 0.5)
-    rect(cell, "met3", pair.columns[2] - 0.2, pair.y + 0.3, pair.columns[28] + 0.2, pair.y1 - 0.3)
+    rect(cell, "met3", pair.columns[0] - 0.2, pair.y + 0.3, pair.columns[30] + 0.2, pair.y1 - 0.3)
     rect(cell, "met3", -1.5, tail_box[1], 1.5, pair.y1 - 0.3)
 
     # Land tp and tn point-symmetric about the pair's centre

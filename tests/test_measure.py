@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from devtank import measure, raw  # noqa: E402
+from devtank import devices, measure, raw  # noqa: E402
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -52,6 +52,8 @@ TUNE_FIGURES = {
     "vtune_ripple_mv": (6.0, 0.05),          # 6 mV peak to peak at 4.8 GHz on the low band at 1.4 V
 }
 T90_NS = 8 * math.log(10)
+STRESS_CORE = ROOT / "tests" / "cases" / "stress_core.spice"
+DEVICES = devices.mos_devices(path=STRESS_CORE)
 
 
 def load_make_cases():
@@ -134,7 +136,7 @@ def garble_points(source, target):
 
 
 def garble_count(source, target):
-    target.write_bytes(source.read_bytes().replace(b"No. Variables: 16", b"No. Variables: l6", 1))
+    target.write_bytes(source.read_bytes().replace(b"No. Variables: 22", b"No. Variables: 2Z", 1))
 
 
 def garble_variable(source, target):
@@ -197,7 +199,7 @@ def test_no_folder_is_refused(cases):
     assert done.returncode == 1
     assert figures == {}
     assert "SIGNOFF_DIR" in done.stderr
-    done, figures = run_measure("tune", env={**os.environ, "SIGNOFF_DIR": str(cases["tune"])})
+    done, figures = run_measure("tune", "--core", STRESS_CORE, env={**os.environ, "SIGNOFF_DIR": str(cases["tune"])})
     assert done.returncode == 0
     assert set(figures) == set(TUNE_FIGURES)
 
@@ -229,14 +231,14 @@ def test_worst_picks_refuse_bad_input():
 # Tune bench
 
 def test_sine_at_2g4(tune_plots, cases):
-    points, _, _, _ = measure.classify(tune_plots, cases["tune"] / "tune.raw")
+    points, _, _, _ = measure.classify(tune_plots, cases["tune"] / "tune.raw", DEVICES)
     point = next(point for point in points if point.key == (1, 70))
     assert point.frequency == pytest.approx(2.4e9, rel=1e-3)
     assert point.amplitude == pytest.approx(0.85, rel=1e-2)
 
 
 def test_every_tuning_point(tune_plots, cases):
-    points, enables, changes, stress = measure.classify(tune_plots, cases["tune"] / "tune.raw")
+    points, enables, changes, stress = measure.classify(tune_plots, cases["tune"] / "tune.raw", DEVICES)
     assert len(points) == 26 and len(enables) == 1 and len(changes) == 1 and len(stress) == 28
     for point in points:
         index = VTUNES.index(point.vtune)
@@ -249,7 +251,7 @@ def test_every_tuning_point(tune_plots, cases):
 
 
 def test_tune_figures(cases):
-    done, figures = run_measure("tune", cases["tune"])
+    done, figures = run_measure("tune", cases["tune"], "--core", STRESS_CORE)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     assert set(figures) == set(TUNE_FIGURES)
@@ -258,7 +260,7 @@ def test_tune_figures(cases):
 
 
 def test_tune_table_prints_no_extra_figures(cases):
-    done, figures = run_measure("tune", cases["tune"], "--table")
+    done, figures = run_measure("tune", cases["tune"], "--table", "--core", STRESS_CORE)
     assert done.returncode == 0, done.stderr
     assert set(figures) == set(TUNE_FIGURES)
     rows = [line for line in done.stdout.splitlines() if re.match(r"^\s+[01]\s+\d\.\d\d\s", line)]
@@ -275,9 +277,9 @@ def tuning_plot_index(plots, band, vtune):
 def test_missing_and_repeated_points_are_refused(tune_plots):
     index = tuning_plot_index(tune_plots, 0, 0.9)
     with pytest.raises(measure.MeasureError, match="missing band 0 at 0.90 V"):
-        measure.classify(tune_plots[:index] + tune_plots[index + 1:], "tune.raw")
+        measure.classify(tune_plots[:index] + tune_plots[index + 1:], "tune.raw", DEVICES)
     with pytest.raises(measure.MeasureError, match="repeated band 0 at 0.90 V"):
-        measure.classify(tune_plots + [tune_plots[index]], "tune.raw")
+        measure.classify(tune_plots + [tune_plots[index]], "tune.raw", DEVICES)
 
 
 def test_dead_point_leaves_its_band_figures_out(tune_plots):
@@ -288,7 +290,7 @@ def test_dead_point_leaves_its_band_figures_out(tune_plots):
     for name, middle in (("v(tp)", 0.9), ("v(tn)", 0.9)):
         dead.vectors[name] = middle + (dead.vectors[name] - middle) * 0.01
     plots[index] = dead
-    points, _, changes, stress = measure.classify(plots, "tune.raw")
+    points, _, changes, stress = measure.classify(plots, "tune.raw", DEVICES)
     figures, problems = measure.tune_figures(points, changes, stress)
     assert figures["amp_min_v"] == pytest.approx(0.0079, rel=1e-2)
     assert set(problems) == {"f_high_ghz", "overlap_mhz", "kvco_mhz_v"}
@@ -299,10 +301,76 @@ def test_dead_point_leaves_its_band_figures_out(tune_plots):
 def test_band_change_run_is_required(tune_plots):
     plots = [plot for plot in tune_plots if plot["time"][-1] < 50e-9]
     assert len(plots) == 27
-    points, _, changes, stress = measure.classify(plots, "tune.raw")
+    points, _, changes, stress = measure.classify(plots, "tune.raw", DEVICES)
     figures, problems = measure.tune_figures(points, changes, stress)
     assert "band_change_error_pct" in problems
     assert "band_change_error_pct" not in figures
+
+
+# Device stress
+
+def stress_wave(**nets):
+    time = np.linspace(0, 1e-9, 5)
+    return {"time": time, **{f"core_{net}": np.asarray(value, dtype=float) for net, value in nets.items()}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_device_stress_takes_each_terminal_pair_by_magnitude(reverse):
+    # gate-drain peaks at 2.1 V with the drain above the gate; drain-source only at 1.9 V
+    drain = [0.2, 2.1, 0.4, 1.9, 0.9]
+    gate = [0.0, 0.0, 0.0, 0.0, 0.0]
+    source = [0.1, 0.0, 0.3, 0.0, 0.0]
+    if reverse:
+        drain, gate, source = drain[::-1], gate[::-1], source[::-1]
+    device = devices.Device("x1.xm", "pair", "d", "g", "s")
+    found = measure.device_stress(stress_wave(d=drain, g=gate, s=source), [device],
+                                  measure.probed_nets([device]))
+    assert found[("pair", "x1.xm", "gate-drain")] == pytest.approx(2.1)
+    assert found[("pair", "x1.xm", "drain-source")] == pytest.approx(2.1)
+    assert found[("pair", "x1.xm", "gate-source")] == pytest.approx(0.3)
+
+
+def test_device_stress_reads_vss_as_ground():
+    device = devices.Device("xm", "switch", "d", "band", "vss")
+    names = measure.probed_nets([device])
+    assert "vss" not in names
+    found = measure.device_stress(stress_wave(d=[0.1, -0.2, 0, 0, 0], band=[1.95, 1.9, 0, 0, 0]), [device], names)
+    assert found[("switch", "xm", "gate-source")] == pytest.approx(1.95)
+    assert found[("switch", "xm", "gate-drain")] == pytest.approx(2.1)
+
+
+def test_stress_worst_group_in_both_orders():
+    runs = [{("pair", "a", "drain-source"): 1.5, ("switch", "b", "gate-source"): 1.9},
+            {("pair", "a", "drain-source"): 1.8, ("switch", "b", "gate-source"): 1.2}]
+    for order in (runs, runs[::-1]):
+        line = measure.worst_stress(order)
+        assert "1.9000 V" in line and "b (switch) gate-source" in line
+
+
+def test_device_inside_a_block_is_refused(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text(".subckt inner a vss\nxm a hidden vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends inner\n"
+                         ".subckt vco_core a vss\nxblock a vss inner\n.ends vco_core\n")
+    found = devices.mos_devices(path=schematic)
+    assert found == [devices.Device("xblock.xm", "inner", "a", "xblock.hidden", "vss")]
+    with pytest.raises(measure.MeasureError, match="xblock.hidden"):
+        measure.probed_nets(found)
+
+
+def test_missing_core_vector_is_refused(tune_plots):
+    more = DEVICES + [devices.Device("xextra", "extra", "tp", "vbn", "vss")]
+    with pytest.raises(measure.MeasureError, match="core_vbn"):
+        measure.classify(tune_plots, "tune.raw", more)
+
+
+def test_tune_bench_probes_every_core_device():
+    found = devices.mos_devices()
+    assert len(found) == sum(1 for path in (ROOT / "circuits").glob("*.spice") if path.name != "bias.spice" and
+                             path.name != "buffer.spice" for line in path.read_text().splitlines()
+                             if re.match(r"^x\S+ .*sky130_fd_pr__[np]fet", line))
+    written = next(line.split() for line in (ROOT / "benches" / "tune.sp").read_text().splitlines()
+                   if line.strip().startswith("write tune.raw"))
+    assert set(measure.probed_nets(found).values()) <= set(written)
 
 
 # Startup bench

@@ -9,10 +9,10 @@ ven en 0 pwl(0 0 2n 0 2.1n 1.8)
 vvar vvar 0 dc 1.55
 vgp gp 0 dc 1.55
 vgn gn 0 dc 1.55
-vstress_switch stress_switch 0 pwl(0 0 2n 0 12n 1.93 30n 1.93)
-vstress_pair stress_pair 0 dc 1.5
-vstress_varactor stress_varactor 0 dc 1.6
-vstress_tail stress_tail 0 dc 1.0
+vcore_gsw core_gsw 0 pwl(0 0 2n 0 12n 1.93 30n 1.93)
+vcore_tp core_tp 0 dc 1.5
+vcore_gp core_gp 0 dc 1.6
+vcore_vbc core_vbc 0 dc 1.0
 vdd vdd 0 dc 1.8
 iload vdd 0 dc 4m
 
@@ -21,7 +21,13 @@ set num_threads=1
 set appendwrite
 tran 4p 30n 0 4p
 let idd = -i(vdd)
-write tune.raw time tp tn outp outn vtune band en idd gp gn vvar stress_pair stress_varactor stress_switch stress_tail
+let core_tn = 0 * time
+let core_tail = 0 * time
+let core_vtune = 0 * time
+let core_sp = 0 * time
+let core_sn = 0 * time
+let core_main = 0 * time
+write tune.raw time tp tn outp outn vtune band en idd gp gn vvar core_tp core_tn core_tail core_vtune core_gp core_sp core_sn core_gsw core_vbc core_main
 .endc
 
 .end

@@ -12,10 +12,10 @@ ven en 0 dc 1.8
 vvar vvar 0 dc 1.55
 vgp gp 0 dc 1.551
 vgn gn 0 dc 1.549
-vstress_pair stress_pair 0 dc 1.7
-vstress_varactor stress_varactor 0 dc 1.65
-vstress_switch stress_switch 0 dc 1.75
-vstress_tail stress_tail 0 dc 1.1
+vcore_tp core_tp 0 dc 1.7
+vcore_gp core_gp 0 dc 1.65
+vcore_gsw core_gsw 0 dc 1.75
+vcore_vbc core_vbc 0 dc 1.1
 vdd vdd 0 dc 1.8
 iload vdd 0 dc 4m
 
@@ -63,10 +63,16 @@ while k < 26
   alter iload dc = $&iset
   alter vgp dc = $&gpv
   alter vgn dc = $&gnv
-  alter vstress_pair dc = $&st
+  alter vcore_tp dc = $&st
   tran 4p 14n 2n 4p
   let idd = -i(vdd)
-  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar stress_pair stress_varactor stress_switch stress_tail
+  let core_tn = 0 * time
+  let core_tail = 0 * time
+  let core_vtune = 0 * time
+  let core_sp = 0 * time
+  let core_sn = 0 * time
+  let core_main = 0 * time
+  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar core_tp core_tn core_tail core_vtune core_gp core_sp core_sn core_gsw core_vbc core_main
   let k = k + 1
 end
 .endc

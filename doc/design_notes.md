@@ -56,7 +56,29 @@ The first bias deck measured the tail current 70 ns after en fell and read -1.36
 
 ## The pair's end dummies had to be in the schematic
 
-The LVS drops a dummy only when its drain, gate and source are all one net. The pair's end dummies share their inner diffusion with a tp drain column, so they remain devices with a drain on tp, and the schematic carries them as xdummy (gate, source and body on vss). The tail's current-row dummies have every terminal on vss and are dropped. The pair row puts both end dummies on tp, which loads tp with about 2 fF more junction capacitance than tn.
+The LVS drops a dummy only when its drain, gate and source are all one net. The pair's first end dummies shared their inner diffusion with a tp drain column, so they remained devices with a drain on tp, and the schematic carried them as xdummy (gate, source and body on vss). Both end dummies now sit wholly on tail (next note), so the LVS drops them, and the schematic keeps xdummy on tail for the capacitance that they add there. The tail's current-row dummies have every terminal on vss and are dropped too.
+
+## The pair's end dummies spanned the tank
+
+The first pair row ended in a dummy finger between a vss column and an edge tp drain, with its gate on vss. Each dummy then carried v(tp) from gate to drain and across its channel, 2.79 V at ff_hot and 2.65 V at tt (tune bench, clean-clone CI run of the first drawn core), while the tune bench took the pair's stress from tp, tn and tail alone and printed 1.92 V. It also gave tp one more drain column than tn. The row now runs tail on the odd and the two end columns, tp on columns 2, 6 to 26 and tn on 4, 8 to 28, so each drain net has seven columns and the row is point-symmetric. The end dummies sit wholly on tail. The pair's largest terminal voltage is now 1.86 V (ff_hot), counted by the stress figure of the next note.
+
+## The stress figure covered named nets only
+
+The tune bench computed the stress in its control block from hand-picked node pairs of four device groups, so the dummies above, the band inverter, the feed driver and the tail's current sources were never counted. The bench now writes every vco_core net that a core transistor's drain, gate or source sits on, and the post reads the list of transistors from the core's schematic and takes the gate-source, gate-drain and drain-source voltage of each one. A transistor added later is therefore counted, or the post fails because its nets are not written. The switch's feed line and the low-band cascode's gate came up from their blocks to vco_core for this, because the sign-off renames probes only one level down. The post prints the figure of each group and names the device and terminal pair of the largest.
+
+## The band inverter saw 2.01 V
+
+With every transistor counted, the band inverter's pfet read 2.01 V from gate to drain at ff_cold and 2.00 V at ff_hot (`python -m devtank.sim` at both, corrected extraction). In the low band gsw sits at vdd, and the switch's ends swing by about 0.12 V at twice the carrier with the tank's common mode. The 100 um switch's gate capacitance carried that onto gsw, which the 2 um inverter holds only through a few kOhm, so gsw rose 0.1 V past vdd and the band pin moved by 40 mV behind its 1 kOhm source. Three 12 um MIM plates (1 pF) from gsw to vss, drawn between the tank rails above the switch row, hold gsw within about 30 mV of its rail. The largest core stress is now the switch's own gate to drain, 1.97 V at ff_cold and 1.99 V at the ss_cold crossing at 1.89 V. The margin is small, and the switch's ends' common-mode swing is the part that a later change could reduce.
+
+## Magic counted each MIM's plate overlap twice
+
+The kit's Magic deck orders the MIM plane above metal5, so the top plate of a cap_mim_m3_1 does not shield metal4 from metal3. Magic therefore extracts the overlap of the met4 plate over the met3 plate (84.03 aF/um2) and the fringe of its edges as wiring between the two plate nets, beside the device whose model already holds that capacitance. This adds 5.28 fF to a 7.6 um plate, 16.8 fF to a 13.8 um plate, 67.1 fF to a 27.9 um plate and 77.4 fF to a 30 um plate (one-plate extractions in tests/test_mim_plates.py), 10.6 fF directly across the tank and 335 fF across each coupling column. `make extract` therefore computes each plate's term from the shape that layout/devices.py draws and the nominal coefficients of the kit's tech file, and takes it off the wiring capacitor between the two nets (layout/mim_plates.py), so the other wiring on those nets stays. A term larger than the capacitance present stops the build, and the test extracts one plate of each size that the core uses to show that nothing but the device remains between its plates.
+
+The vtune bypass keeps its double count. The sign-off refuses a netlist of the project's own that holds under half of Magic's capacitance, and with the bypass corrected too the core's netlist holds 847 fF of Magic's 2380 fF, because the ten 30 um bypass plates alone carry 774 fF. The simulated bypass is then 0.77 pF (about 4%) larger than in silicon, which lowers only the vtune ripple. The same tune runs with every MIM corrected (`python -m devtank.sim` with the fully corrected netlist swapped in, outside CI) give 9.95 mV at ff_cold and 9.50 mV at ff_hot, against 9.51 and 9.07 mV with the bypass kept, so the ripple row also holds for the silicon's bypass, by 0.05 mV. The item stays on the pending list with a reason that starts with 'tool:'. In the coupling columns the met4 and met3 run on between the five plates, so Magic finds no fringe at their inner edges, and the lone-plate term takes about 4.3 fF of real gap overlap off each column as well (0.06% of the column).
+
+## The bands moved up on the corrected extraction
+
+With the plate overlap removed, the ff_hot bottom of the low band rose from 2.220 to 2.247 GHz, 2.7 MHz inside its limit, and the ss_hot top of the high band from 2.695 to 2.719 GHz (`python -m devtank.sim` at the five corners, 6 workers). The fixed plates grew from 7.4 to 7.6 um, which moves the top about 1.5 times as far as the bottom, and the switched plates from 13.3 to 13.8 um, which moves the low band alone at the cost of overlap. The same runs then give 2.2171 GHz at the bottom (ff_hot, 32.9 MHz inside), 2.6873 GHz at the top (ss_hot, 37.3 MHz inside) and 87.1 MHz of overlap (ss_hot). The core's own configuration still simulates Magic's netlist, which reads its band top 16.6 MHz lower (2.6707 GHz at ss_hot, `signoff sim signoff/vco_core.toml core --corner ss_hot`), so its row core_band_top is conservative.
 
 ## The drawn core ran 9% slower than its schematic
 
@@ -82,7 +104,7 @@ The joined core passed Magic's and KLayout's DRC and netgen's LVS on its first r
 
 ## The schematic alone no longer places the bands
 
-Once the fixed plates were cut to 7.4 um for the drawn core's wiring, the committed design without that wiring sits high. `make size` puts the schematic at 2.256 to 2.691 GHz (low band) and 2.502 to 3.113 GHz (high band) at tt, above the 2.25 GHz bottom, and 2.122 to 2.475 and 2.305 to 2.774 GHz with the drawn core's loads. The sizing therefore states the extraction's loads (45 fF across the tank, 118 fF on each varactor gate, 357 fF across each coupling column, 62 fF on each switch end, 16 fF across each band-switch MIM) as inputs, and every row is judged on the extracted core. By the sizing, a schematic-only tune run would miss band_bottom; no such run was made after the cut.
+Since the fixed plates were cut for the drawn core's wiring, the committed design without that wiring sits high. The sizing therefore states the extraction's loads (35 fF across the tank, 118 fF on each varactor gate, 22 fF across each coupling column, 62 fF on each switch end, 1 fF across each band-switch MIM, with each MIM's own plate overlap removed) as inputs, and every row is judged on the extracted core. `make sim` simulates the extraction and builds it first when needed, because the README's main command once showed a fresh clone the schematic, which gave 2.277 GHz at the band bottom and 619 MHz/V at tt. The schematic now takes `make sim SCHEMATIC=1`, and the command says which netlist ran and that the schematic carries no wiring.
 
 ## Circuit slips that the model row does not see
 
