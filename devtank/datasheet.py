@@ -31,7 +31,12 @@ EDGES = [(band, vtune) for band in model.BANDS for vtune in (0.4, 1.6)]
 LOSS_POINTS = [(band, vtune) for band in model.BANDS for vtune in (0.4, 0.8, 1.0, 1.6)]
 BAND_WORDS = {0: "low", 1: "high"}
 SOURCES = {"vco_core": "extracted layout alone", "model.amp_error_pct": "model against the extracted core",
-           "model.pn_1mhz_dbc": "model estimate", "bench": "whole VCO, extracted core"}
+           "model.pn_1mhz_dbc": "model estimate", "bench": "whole VCO, extracted core",
+           "search.failures": "logic in Icarus around the model's curves", "search.reset_unknown": "logic in Icarus"}
+SEARCH_NAMES = ("failures", "checks", "reset_unknown", "margin_min_mhz", "a_mid_min", "a_mid_max", "a_used",
+                *(f"{kind}_{corner}{unit}" for corner in CORNERS for kind, unit in (("margin", "_mhz"), ("a_mid", ""))))
+SEARCH_COUNTS = re.compile(r"^info (\w+): counts (\d+) and (\d+), expected", re.M)
+SEARCH_VOLTAGES = (0.4, 1.0, 1.6)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # Mirror branches that stay on with en low (uA, design currents of circuits/bias.spice)
@@ -147,9 +152,23 @@ def configuration(name):
              "time": stamp.strftime("%Y-%m-%d %H:%M UTC"),
              "values": read_values(need(folder / "values.csv"), relative(folder / "values.csv")),
              "status": read_status(need(folder / "table.md"), relative(folder / "table.md"))}
+    found["pending"] = read_pending(need(ROOT / "signoff" / "pending"), name)
     for spec in found["specs"]:
-        if spec["name"] not in found["values"] or spec["about"] not in found["status"]:
-            raise DatasheetError(f"{relative(folder)}: no values or no table row for {spec['name']}")
+        if spec["about"] not in found["status"]:
+            raise DatasheetError(f"{relative(folder)}: no table row for {spec['name']}")
+        if spec["name"] not in found["values"] and spec["name"] not in found["pending"]:
+            raise DatasheetError(f"{relative(folder)}: no values for {spec['name']}, which is not pending")
+    return found
+
+
+def read_pending(text, name):
+    """Rows of a configuration on the pending list, with their reasons."""
+    found = {}
+    for line in text.splitlines():
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            found[parts[2]] = reason.strip()
     return found
 
 
@@ -177,6 +196,14 @@ def gather():
         paths = {corner: spec / bench / corner / log for corner in CORNERS}
         found[bench] = {corner: read_printed(need(path), relative(path), wanted) for corner, path in paths.items()}
     found["tune"] = {corner: tune_table(corner) for corner in CORNERS}
+    path = spec / "search" / "tt" / "command.log"
+    found["search"] = read_printed(need(path), relative(path), SEARCH_NAMES)
+    path = spec / "search" / "tt" / "search.log"
+    counts = {corner: (int(low), int(high)) for corner, low, high in SEARCH_COUNTS.findall(need(path))}
+    if set(counts) != set(CORNERS):
+        raise DatasheetError(f"{relative(path)}: counts for {', '.join(sorted(counts)) or 'no corner'}, "
+                             f"expected {', '.join(CORNERS)}")
+    found["search_counts"] = counts
     path = spec / "startup" / "tt" / "startup.raw"
     try:
         plot = raw.read(require(path))[0]
@@ -373,11 +400,15 @@ def document(found, records, noise, loss, made):
     for name in CONFIGURATIONS:
         for spec in found[name]["specs"]:
             entry = found[name]["status"][spec["about"]]
-            least, greatest, most = (fmt(number(entry[key], spec["name"])) for key in ("Least", "Greatest", "Worst"))
             kind = SOURCES.get(name, SOURCES.get(spec["figure"], SOURCES["bench"]))
+            if spec["name"] in found[name]["pending"]:
+                rows.append([f"{spec['about']} (`{spec['name']}`)", limit_text(spec), spec.get("unit", ""),
+                             "not measured", "", "", "", name, f"pending: {found[name]['pending'][spec['name']]}"])
+                continue
+            least, greatest, most = (fmt(number(entry[key], spec["name"])) for key in ("Least", "Greatest", "Worst"))
             status = entry["Status"].replace(" (stretch)", "").split(" on the ")[0]
             rows.append([f"{spec['about']}{' (stretch)' if spec.get('stretch') else ''} (`{spec['name']}`)",
-                         limit_text(spec), spec["unit"], f"{most} ({entry['Where']})", least, greatest, kind, name,
+                         limit_text(spec), spec.get("unit", ""), f"{most} ({entry['Where']})", least, greatest, kind, name,
                          status])
 
     # Supply and output
@@ -434,6 +465,19 @@ def document(found, records, noise, loss, made):
     least = " ".join(f"In the {BAND_WORDS[band]} band the loss is least at {bands[band]['vtune']:.2f} V "
                      f"({bands[band]['resistance'] / 1e3:.2f} kOhm), where the amplitude falls from "
                      f"{bands[band]['amplitude']:.3f} V to {bands[band]['lossy_amplitude']:.3f} V." for band in model.BANDS)
+    # Band search margins on the model's curves and on the tune bench's transistors
+    search, weight = found["search"], found["search"]["a_used"]
+    decision = []
+    for corner in CORNERS:
+        points = {(int(row[0]), round(row[1], 1)): row[2] * 1e3 for row in tune[corner]}
+        low, high = points[(0, 1.0)], points[(1, 1.0)]
+        threshold = low + weight * (high - low)
+        transistors = min(threshold - points[(1, 0.4)], points[(0, 1.6)] - threshold)
+        count_low, count_high = found["search_counts"][corner]
+        decision.append([corner, count_low, count_high, count_high - count_low, f"{search[f'a_mid_{corner}']:.3f}",
+                         f"{search[f'margin_{corner}_mhz']:.1f}", f"{transistors:.1f}"])
+    pending_parts = [f"{key}: {reason}" for key, reason in devtank["pending"].items()]
+
     corners = devtank["corners"]
     corner_text = ", ".join(f"{entry['name']} ({entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C, "
                             f"{entry.get('res', 'typical')} R and C)" for entry in corners)
@@ -485,6 +529,31 @@ When en rises, the tail reaches 90% of its current within {fmt(values['tail_enab
 Driven from a 1 kOhm source, vtune ripples by at most {worst('vtune_ripple', 'mV')} peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is {worst('kvco', 'MHz/V')}, against 600 MHz/V.
 
 After a change of the band pin, the frequency is within {worst('band_change_settling', '%')} of its settled value 50 ns after the band edge, against a 1% limit. A frequency search must therefore wait at least 50 ns after each band change. The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+
+## Band search
+
+band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + {weight:.4f} (fH - fL), with the weight 37/128. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | Reference clock, 32 MHz. Every output is registered on it. |
+| `rst_n` | input | 1 | Asynchronous reset, active low, released synchronously. Every output resets to 0. |
+| `fdiv` | input | 1 | The VCO divided by 32 by the synthesizer's prescaler, asynchronous to clk. It may stop at any time. |
+| `start` | input | 1 | One-cycle pulse that starts a search. A pulse while busy is ignored. |
+| `measure` | input | 1 | Sampled with start. High measures both bands and selects, low selects from the held counts. |
+| `target` | input | 12 | Wanted count, f x 512 / (32 x 32 MHz), 1125 to 1325 for 2.25 to 2.65 GHz. Sampled with start. |
+| `band` | output | 1 | To the VCO's band pin. It holds its value outside a search. |
+| `busy` | output | 1 | High from the cycle after start until done. |
+| `done` | output | 1 | One-cycle pulse at the end of a search. |
+| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
+
+From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
+
+The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made {fmt(search['checks'], 6)} checks with {fmt(search['failures'], 3)} failures, and the reset test found {fmt(search['reset_unknown'], 3)} unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
+
+{table(["Corner", "Low count", "High count", "Step (counts)", "Centred weight", "Margin, model (MHz)", "Margin, transistors (MHz)"], decision)}
+The whole circuit with the band search acting (row search_transistors) and the OpenROAD flow (rows flow_violations, slack_slow and slack_fast) are not built yet, and the pending list holds {len(pending_parts)} rows of the devtank run.
 
 ## Enable low and open reference
 

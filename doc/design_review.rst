@@ -262,3 +262,131 @@ The plan as changed for the drawn core (the devtank architecture document with t
      - Done.
 
 The same review recomputed the band edges, overlaps and margins, the supply current, the inductor's Q and loss, the gate feeds' 20 us time constant, the pair's and the switch's stress, and the start-up margin, and found them sound. It also found that the merged devices give the same current, gm and gate capacitance as their fingers, that Gear at 1.25 ps agrees with trapezoidal integration within 0.2 MHz, that the vtune bypass behind 1 kOhm moves the tuning points by under 2 MHz and no Kvco, and that Kvco windows offset by 0.05 V read 0.5% lower than the 0.1 V grid.
+
+Review of the band search plan
+------------------------------
+
+The band search section of the plan was reviewed before design from the specification, the plan and the VCO's datasheet, by arithmetic alone. The search is now built, and each finding's run is in the last column. The logic bench figures come from ``signoff sim signoff/devtank.toml search --corner tt`` on the design as committed, with the stall watch of finding S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 17
+     - A counter cleared only through the fdiv domain keeps its last value when fdiv stops, so a search after en falls reads a stale count that passes the range check and picks a band that does not hold the target.
+     - Band search
+     - A free-running Gray counter synchronized into clk, each count the difference of two samples, and error when the band step is outside 105 to 150 counts.
+     - search bench, cases fdiv missing from reset, fdiv stopped after a good search, fdiv stopping in the last 2 us of each window
+     - Met: search_failures 0 of 45431 checks; every stop ends in error with band restored.
+   * - 18
+     - A prescaler one modulus off (33 at tt) gives counts that a working VCO gives at ss_hot, and no count check can see it.
+     - Band search
+     - No logic fix is possible. The README, the architecture document and the datasheet state the synthesizer's conditions (prescaler exactly 32 with its modulator stopped, en high, iref on, vtune at 1.0 V from 100 us before start until done).
+     - none (a condition of use)
+     - Stated.
+   * - 19
+     - No run shows the whole circuit with the band search acting; a full search would take about 44 min a corner.
+     - Binding row (search_transistors)
+     - W and the settle time are parameters, so the whole-circuit run can use W = 64 and a 4-cycle settle.
+     - cosim deck at every corner
+     - Open: not built yet, on the pending list.
+   * - 20
+     - The stock flow has no slow or fast Liberty for sky130hd, so CORNERS = slow fast stops at floorplan.
+     - Binding rows (flow_violations, slack_slow, slack_fast)
+     - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES to the kit's ss_100C_1v60 and ff_n40C_1v95 libraries.
+     - flow bench
+     - Open: not built yet, on the pending list.
+   * - 21
+     - A search before each lock (100 us of vtune hold and 36 us of search) does not fit a 150 us turnaround.
+     - Band search
+     - One measuring search after power-up and a selection mode that decides from the held counts.
+     - search bench, target swept from 2.25 to 2.65 GHz in 2 MHz steps in both modes at five corners
+     - Met: no wrong choice; a selection raises done on the second clk edge after start.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed drawn core, model and datasheet were read at a design review with reruns of single tuning points and one-plate MIM extractions. Results come from ``signoff run signoff/devtank.toml`` on the design as committed unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 22
+     - The pair's end dummies had gate and outer side at vss and the inner side on a tp drain, so they saw v(tp), up to 2.79 V at ff_hot, while the stress figure took the pair from tp, tn and tail alone and read 1.92 V.
+     - Binding row (device_stress)
+     - Tail on the row's odd and end columns with the dummies wholly on tail (seven drain columns each for tp and tn), and a stress figure over every terminal pair of every transistor in the core's schematic.
+     - tune, stress_max_v at five corners; tests/test_measure.py (stress of known waveforms, a device on an unprobed net refused, every core net written by the tune deck)
+     - Met: 1.971 V largest (ff_cold, switch gate to drain); pair 1.835 V largest. The widened figure first read 2.01 V across the band inverter, fixed by the gsw decoupling (design notes).
+   * - 23
+     - Magic counts each MIM's plate overlap a second time beside the device, about 21 fF across the tank, which hid all but a few MHz of the band bottom's margin.
+     - Binding rows (band_bottom, band_overlap)
+     - The simulated extraction drops each MIM's own plate term, computed from its drawn plates and the kit's tech file, except on the vtune bypass (the sign-off refuses a netlist under half of Magic's capacitance; pending row vtune_bypass_plates). Fixed plates 7.6 um and switched plates 13.8 um re-centre the bands.
+     - tests/test_mim_plates.py (one-plate extractions of every size the core uses); tune at five corners and four crossings
+     - Met: bottom 2.217 GHz (ff_hot, 33 MHz inside), top 2.687 GHz (ss_hot, 37 MHz inside), overlap 87 MHz (ss_hot); at the crossings 2.218 GHz, 2.699 GHz and 96 MHz. The vtune ripple with the bypass corrected too is 9.95 mV at ff_cold (run outside CI).
+   * - 24
+     - The README's main command simulated the schematic, which carries no wiring and misses two rows (2.277 GHz and 619 MHz/V at tt).
+     - Documentation, usability
+     - make sim builds and simulates the extraction by default and spreads the tune bench over parallel workers; the schematic takes SCHEMATIC=1 and the command says what it ran.
+     - make sim in a fresh clone
+     - See the README for the recorded time.
+
+Review of the changed plan with the band search
+-----------------------------------------------
+
+The plan as changed here (the architecture document with the re-centred bands, the gsw decoupling, the plate correction and the band search as built) was reviewed again from the specification and that plan alone, with small ngspice, Python and Icarus experiments. The reviewer read a version whose frequency-plan text still named the 7.4 um plates. No binding row fails on its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - S1
+     - A short gap of fdiv in the low-band window (up to about 0.37 us at ss_hot) lowers fL by up to 26 counts, which passes the step check and moves the threshold 37 MHz toward the high band's bottom, leaving 11 MHz against a 24 MHz budget, and the counts are held as valid.
+     - Band search
+     - A stall watch: two equal synchronized samples during a window end the search in error. A gap longer than 62.5 ns is always caught.
+     - search bench, new case fdiv_gap (70, 150 and 300 ns in the middle of each window, five corners); the same bench with the watch removed (Icarus, outside CI)
+     - Met: every gap ends in error with band restored, 0 failures; without the watch 68 failures.
+   * - S2
+     - At W = 64 one count is 16 MHz, so counting and target rounding alone approach the 47.8 MHz margin, and 2.642 to 2.650 GHz round above the target limit of 165.
+     - Risk (W = 64)
+     - W = 64 serves only the whole-circuit run, whose targets (2.26 and 2.64 GHz, 141 and 165) lie at least 68 MHz from the threshold. The architecture document states that the error budget holds for W of 256 or more.
+     - none
+     - Stated.
+   * - S3
+     - A clock-group or false-path constraint between clk and fdiv removes the Gray bus from timing, so nothing would check the skew that the synchronizer relies on.
+     - Risk (flow rows)
+     - The flow's SDC must bound the Gray bus to the first synchronizer stage with set_max_delay and declare only the other paths asynchronous. Recorded in the architecture document and the pending flow entry.
+     - flow bench
+     - Open: the flow is not built yet.
+   * - S4
+     - The 47.8 MHz decision margin comes from the model's curves, which read up to 1.6% off the transistors, and the crossings were not searched.
+     - Risk
+     - The datasheet gives the margin on the tune bench's transistor points at the five corners beside the model's, and the architecture document gives it at the four crossings. The testbench's 20 MHz pass mark stays as the choice rule of the bench.
+     - tune at five corners and four crossings
+     - Transistor margin 42.1 MHz least at the corners (ss_hot) and 42.4 MHz at the crossings (ss_cold, 1.89 V), against about 24 MHz of budget.
+   * - S5
+     - Documentation: the frequency plan still named 7.4 um plates; the gsw decoupling is 0.89 pF, not 1 pF; the core row's conservatism was quoted against another bench; three start-up figures had no stated definition.
+     - Documentation
+     - Corrected. The core bench on Magic's netlist reads 27.3 MHz below the same bench on the corrected netlist, and the start-up paragraph gives the model's start-up margin.
+     - core bench on both netlists at ss_hot (outside CI)
+     - 2.6707 and 2.6980 GHz.
+
+The same review recomputed the overlaps from the band edges, the MIM corner spread, the stress bounds, the tail headroom, the start-up time, the supply current, the buffer's swing, the gate feeds' time constant, the search's count limits and timing at W = 512, the Gray sampling and wrap, the reset sequence, the planted fault and the CPU time of the tune and logic benches, and found them sound.

@@ -33,16 +33,16 @@ devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, o
 
 ## Blocks
 
-One block is one SPICE file under circuits/. vco_core holds the pair, the varactors, the band switch, the fixed capacitance and the tail, and is the drawn part. The nets that the benches probe (gp, gn, sp, sn, gsw, tail, main, extra) are nets of vco_core itself, so they keep their names in the extraction.
+One block is one SPICE file under circuits/. vco_core holds the pair, the varactors, the band switch, the fixed capacitance and the tail, and is the drawn part. Every net that the benches probe, and every net on which a core transistor's drain, gate or source sits (gp, gn, sp, sn, gsw, feed, tail, main, extra, extra_gate), is a net of vco_core itself, so it keeps its name in the extraction.
 
 | Block | Ports | Content |
 |---|---|---|
 | inductor | tp tn ct vss | Lumped model in the form of the inductor model of "Bifurcation Analysis of an LC Tank VCO Including the Variable Capacitance" (Section 2.1): 3.0 nH and 4.125 Ohm per half, 8 fF across the terminals, 40 fF of oxide to a substrate branch of 600 Ohm in parallel with 60 fF at each terminal. Q is 10 at 2.4 GHz with the substrate loss; the parallel loss is 772 Ohm at 2.15 GHz and 1.2 kOhm at 2.75 GHz. Not drawn. |
-| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.18 um at ss, 1.71 V, 85 C, low band, 0.4 V, that the first sizing found with a series-loss inductor. With the inductor network as drawn the sizing now finds 8.71 um, and the committed pair is 3.09 times the 8.93 um minimum of the tank as drawn. One dummy finger at each end of the row, gate and source on vss, drain on tp. |
+| xcpair | tp tn tail vss | Two nfet_01v8, w = 27.58 um, l = 0.15 um, 14 fingers: 3 times the Andronov-Hopf minimum of 9.18 um at ss, 1.71 V, 85 C, low band, 0.4 V, that the first sizing found with a series-loss inductor. With the inductor network as drawn the sizing now finds 8.71 um, and the committed pair is 3.09 times the 8.93 um minimum of the tank as drawn. Tail runs on the odd and the two end columns of the row, tp and tn on alternate even columns (seven each), and the dummy finger at each end sits wholly on tail. |
 | varactor | tp tn gp gn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates. Ten MIM plates of 30 um (18 pF) bypass vtune to vss. |
-| band_switch | tp tn sp sn gsw band vmid vdd vss | MIM of 13.3 um (0.36 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
-| tank_cap | tp tn vss | Two MIM plates of 7.4 um across the tank in opposite orientation, 0.23 pF differential in all. |
-| tail | tail main extra band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
+| band_switch | tp tn sp sn gsw feed band vmid vdd vss | MIM of 13.8 um (0.39 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. Three 12 um MIM plates (0.89 pF at tt) hold gsw against the switch's gate coupling. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
+| tank_cap | tp tn vss | Two MIM plates of 7.6 um across the tank in opposite orientation, 0.24 pF differential in all. |
+| tail | tail main extra gate band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
 | bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider of about 3.3 kOhm with 3.6 pF, which recovers with a 12 ns time constant after a band change draws the switch ends' charge from it. Both stay on while en is low. 0.38 to 0.43 mA. |
 | buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
 
@@ -52,27 +52,27 @@ The top cell devtank_vco connects the blocks and carries estimated wire loads ou
 
 The natural fixed capacitance of the tank (pair, buffer, varactor minimum, switch off-state, inductor, wiring) is about 0.2 pF differential, far below the 0.55 pF that a 6 nH inductor needs for 2.8 GHz. The varactor's large-signal capacitance ratio is about 2 through its coupling capacitor, so without added capacitance the inductor would have to be over 30 nH, which no spiral with Q = 10 reaches at these frequencies. A fixed differential MIM therefore completes the tank. A MIM is linear and has no gate, so the swing neither tunes it nor stresses it. The kit's MIM model moves its area term by 11.5% and its edge by 0.095 um at the cap corners, so every MIM in the tank moves by 12 to 14%. Together with the transistors, this moved every frequency of the schematic by 4 to 4.5% at the slow and fast corners (each corner sets res and cap with its process), so the bands are placed for that spread. On the extracted core the spread is 2.5 to 3.5%, because part of the tank is then wiring, which does not move with the corner.
 
-The drawn core adds about 0.1 pF differential of wiring and plate capacitance at the top of the band, most of it on the varactor gates and the tank lines (see Layout). That capacitance does not move with the cap corner, so trading fixed MIM for it narrows the spread, and the fixed plates were cut from 8.6 to 7.4 um to re-centre the bands on the extraction. The table gives the tune bench on the extracted core (`signoff run signoff/devtank.toml`, 1.25 ps step):
+The drawn core adds about 0.1 pF differential of wiring capacitance at the top of the band, most of it on the varactor gates and the tank lines (see Layout). That capacitance does not move with the cap corner, so trading fixed MIM for it narrows the spread. The simulated extraction leaves out each MIM's own plate overlap, which Magic counts a second time beside the device (design notes), and the fixed and switched plates, 7.6 and 13.8 um, place the bands on that netlist. The table gives the tune bench on the extracted core (`signoff run signoff/devtank.toml`, 1.25 ps step):
 
 | Corner | Low band (GHz) | High band (GHz) | Overlap (MHz) | Tank amplitude (V) | High band, least (V) | High band at 1.0 V (V) |
 |---|---|---|---|---|---|---|
-| tt | 2.145 to 2.480 | 2.341 to 2.779 | 139 | 1.28 to 1.70 | 1.33 | 1.45 |
-| ss_hot | 2.080 to 2.388 | 2.288 to 2.695 | 100 | 1.18 to 1.62 | 1.28 | 1.39 |
-| ss_cold | 2.074 to 2.399 | 2.280 to 2.713 | 119 | 1.19 to 1.63 | 1.26 | 1.38 |
-| ff_hot | 2.220 to 2.564 | 2.405 to 2.848 | 159 | 1.39 to 1.77 | 1.41 | 1.53 |
-| ff_cold | 2.209 to 2.575 | 2.391 to 2.864 | 184 | 1.36 to 1.76 | 1.37 | 1.50 |
+| tt | 2.140 to 2.469 | 2.342 to 2.774 | 127 | 1.29 to 1.70 | 1.35 | 1.45 |
+| ss_hot | 2.072 to 2.373 | 2.286 to 2.687 | 87 | 1.19 to 1.63 | 1.30 | 1.39 |
+| ss_cold | 2.068 to 2.384 | 2.280 to 2.704 | 105 | 1.20 to 1.63 | 1.29 | 1.38 |
+| ff_hot | 2.217 to 2.556 | 2.407 to 2.847 | 149 | 1.39 to 1.77 | 1.42 | 1.52 |
+| ff_cold | 2.208 to 2.567 | 2.395 to 2.862 | 172 | 1.38 to 1.76 | 1.39 | 1.49 |
 
-The worst bottom of the low band is 2.220 GHz (ff_hot), 30 MHz inside the specification, and the worst top of the high band 2.695 GHz (ss_hot), 45 MHz inside.
+The worst bottom of the low band is 2.217 GHz (ff_hot), 33 MHz inside the specification, and the worst top of the high band 2.687 GHz (ss_hot), 37 MHz inside, with 87 MHz of overlap (ss_hot).
 
 ## Amplitude, Kvco and stress
 
-The tank amplitude is 1.18 to 1.77 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 467 to 517 MHz/V (ff_cold is the worst).
+The tank amplitude is 1.19 to 1.77 V differential over the corners and the tuning range, with 2.2 mA in the high band and 2.6 mA in the low band. The high band's amplitude rises with frequency, because the inductor's parallel loss grows as the square of frequency. The amplitude smears the varactor's C-V transition over the cycle, which keeps the largest Kvco between 0.1 V points at 460 to 510 MHz/V (ff_cold is the worst).
 
-The largest terminal voltage of any core device is 1.74 to 1.92 V, and the band switch sets it at every corner but ss_cold. In the low band its gate sits at vdd while its ends swing about 30 mV either side of vss, because the switched capacitor's current flows through the switch's channel. Only a wider switch would shrink that swing, at the cost of off-state capacitance and band step. The pair's drain-gate voltage equals the amplitude (1.84 V largest, ff_hot), the varactor gate sees vvar + k A/2 - vtune (1.76 V largest, ss_cold) and the tail's cascodes stay under 1.59 V. The tune bench prints each group's largest figure beside the overall one.
+The stress figure takes the gate-source, gate-drain and drain-source voltage of every transistor in the core's schematic. The largest is 1.80 to 1.97 V over the corners, and the band switch's gate to drain sets it at every corner. In the low band its gate sits at vdd while its ends swing about 0.1 V either side of vss with the tank's common mode at twice the carrier. The gsw decoupling holds the gate itself within about 30 mV of vdd, where without it gsw rose 0.1 V past vdd and put 2.01 V across the band inverter (ff_cold). The pair reaches 1.84 V (ff_hot), the varactor gate vvar + k A/2 - vtune (1.77 V largest, ss_cold) and the tail 1.93 V (ff_cold, the low-band leg's gate switch with band at vdd). The tune bench prints each group's largest figure beside the overall one and names the device and terminal pair of the largest.
 
 ## Start-up and enable
 
-The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the five corners, and within 1.9 ns at the low-supply crossings (bias bench). With a start-up ratio of 2.3 at ss, 85 C, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 7.1 ns after the edge at typical and 8.8 ns at ss_hot on the extracted core.
+The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the five corners, and within 1.9 ns at the low-supply crossings (bias bench). With a start-up margin (the pair's small-signal conductance over the tank loss, from the model) of 2.49 or more at ss_hot, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 5.5 to 9.4 ns after the edge (9.4 ns at ss_hot) on the extracted core.
 
 ## Model
 
@@ -93,15 +93,15 @@ The model bench (`command` in signoff/devtank.toml) runs the decks through the s
 
 | Corner | Amplitude error, largest (%) | Frequency, model against transistors (%) | Phase noise at 1 MHz, highest (dBc/Hz) | Start-up margin, least | Noise factor, largest |
 |---|---|---|---|---|---|
-| tt | 7.6 | -1.08 to -0.01 | -118.1 | 3.12 | 8.5 |
-| ss_hot | 8.2 | -1.00 to -0.12 | -118.2 | 2.52 | 7.5 |
-| ss_cold | 10.3 | -1.52 to -0.52 | -118.1 | 3.20 | 9.1 |
-| ff_hot | 6.1 | -0.59 to +0.45 | -117.7 | 3.27 | 8.7 |
-| ff_cold | 7.0 | -1.14 to +0.14 | -117.5 | 3.94 | 10.2 |
+| tt | 8.9 | -1.12 to +0.06 | -118.1 | 3.09 | 8.5 |
+| ss_hot | 9.7 | -1.04 to -0.07 | -118.2 | 2.49 | 7.5 |
+| ss_cold | 12.5 | -1.62 to -0.46 | -118.1 | 3.17 | 9.0 |
+| ff_hot | 6.8 | -0.57 to +0.53 | -117.6 | 3.26 | 8.7 |
+| ff_cold | 8.0 | -1.17 to +0.23 | -117.5 | 3.93 | 10.2 |
 
-The model reads the amplitude 4 to 10% low at 0.4 V and within 6% elsewhere. The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. A version of the model that charges the common source over the cycle fixed the 0.4 V points but read the 1.0 V points 7 to 10% high, so the largest error did not fall and the quasi-static pair stays (see "A charged common source did not lower the model's largest error" in the design notes). With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
+The model reads the amplitude 4.5 to 12.5% low at 0.4 V and within 7% elsewhere (model bench). The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. A version of the model that charges the common source over the cycle fixed the 0.4 V points but read the 1.0 V points 7 to 10% high, so the largest error did not fall and the quasi-static pair stays (see "A charged common source did not lower the model's largest error" in the design notes). With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
 
-The model's Kvco at 10 mV steps runs 2 to 15% above the tune bench's 0.1 V figure, most at the cold corners (567 against 493 MHz/V at ss_cold, 581 against 518 MHz/V at ff_cold), where the model's amplitude is furthest below the transistors' and so smooths the varactor's C-V less. It stays under 600 MHz/V at every corner, and the datasheet gives both figures.
+The model's Kvco at 10 mV steps runs 3 to 17% above the tune bench's 0.1 V figure, most at the cold corners (564 against 482 MHz/V at ss_cold, 579 against 510 MHz/V at ff_cold), where the model's amplitude is furthest below the transistors' and so smooths the varactor's C-V less. It stays under 600 MHz/V at every corner, and the datasheet gives both figures.
 
 The kit's nfet_01v8 model shows no channel or gate resistance (rgatemod = 0, trnqsmod = 0), so neither the transistors nor the model carry the varactor's channel loss. The sizing estimates it from the triode conductance of the L = 0.5 um table. At 0.4 V it is 9 to 10 kOhm and takes 7% (low band) and 9.5% (high band) off the amplitude at tt. Near 0.8 V, where the channel is barely inverted at the mean gate bias, the small-signal estimate falls to 1.2 to 1.4 kOhm and would take 38 to 47% off the amplitude and raise Kvco to 807 MHz/V. That estimate takes the channel at its mean bias through a swing of more than 1 V, so it probably overstates the loss, but nothing here has checked it. It stays a risk for silicon, and the datasheet states it.
 
@@ -109,14 +109,16 @@ The kit's nfet_01v8 model shows no channel or gate resistance (rgatemod = 0, trn
 
 ## Crossings
 
-The tune, start-up and bias benches were also run once, outside CI, at four crossings of the specification's ranges on the extracted core, with `python -m devtank.sim --extracted --bench NAME` and the options in the first column. Every row of the three benches holds at each of them.
+The tune, start-up and bias benches were also run once, outside CI, at four crossings of the specification's ranges on the extracted core as it now stands, with `python -m devtank.sim --bench NAME` and the options in the second column. Every row of the three benches holds at each of them.
 
 | Crossing | Options | Low band bottom (GHz) | High band top (GHz) | Overlap (MHz) | Kvco (MHz/V) | Amplitude, least (V) | Stress (V) | vtune ripple (mV) | t90 (ns) | Tail on (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.89 V, high R and C | --corner ss_cold --vdd 1.89 | 2.073 | 2.710 | 118 | 482 | 1.22 | 1.93 | 5.7 | 6.79 | 0.72 |
-| ff, 85 C, 1.71 V, low R and C | --corner ff_hot --vdd 1.71 | 2.220 | 2.851 | 162 | 499 | 1.35 | 1.79 | 8.5 | 6.86 | 1.93 |
-| ss, 85 C, 1.71 V, low R and C | --corner ss_hot --passives low | 2.221 | 2.854 | 173 | 501 | 1.36 | 1.82 | 8.5 | 7.93 | 1.82 |
-| ff, -40 C, 1.89 V, high R and C | --corner ff_cold --passives high | 2.070 | 2.707 | 110 | 490 | 1.20 | 1.93 | 5.7 | 6.18 | 0.58 |
+| ss, -40 C, 1.89 V, high R and C | --corner ss_cold --vdd 1.89 | 2.066 | 2.701 | 104 | 474 | 1.23 | 1.99 | 5.9 | 6.84 | 0.73 |
+| ff, 85 C, 1.71 V, low R and C | --corner ff_hot --vdd 1.71 | 2.217 | 2.849 | 152 | 496 | 1.35 | 1.79 | 8.7 | 6.89 | 1.94 |
+| ss, 85 C, 1.71 V, low R and C | --corner ss_hot --passives low | 2.218 | 2.852 | 163 | 498 | 1.37 | 1.82 | 8.7 | 8.43 | 1.83 |
+| ff, -40 C, 1.89 V, high R and C | --corner ff_cold --passives high | 2.063 | 2.699 | 96 | 479 | 1.20 | 1.99 | 5.9 | 6.22 | 0.59 |
+
+At the two crossings at 1.89 V with the slow corner or high R and C the band switch's gate to drain reaches 1.99 V, the least stress margin of the design. The lowest band margin is the bottom at ss, 85 C, 1.71 V with low R and C (2.218 GHz, 32 MHz inside). On the tune bench's transistor points the band search's threshold (a = 37/128) lies at least 42.4 MHz inside both bands at the crossings (ss_cold at 1.89 V).
 
 The MIM corner, not the transistor corner, sets where the bands lie. At 1.71 V the enable edge takes twice as long to bring up the tail as at the corners, because the pfet mirror has less gate drive, and it still stays within 3 ns.
 
@@ -128,19 +130,19 @@ The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229
 
 | Piece | Where | Matching and wiring |
 |---|---|---|
-| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers, drains tp, tn, tp and so on with a dummy at each end, so the two devices are interleaved and their centroids lie one drain pitch apart. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
+| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers with tail on the odd and the two end columns and drains tp, tn, tp and so on between them (seven columns each), so the two devices are interleaved, the row is point-symmetric and their centroids lie one drain pitch apart. The dummy at each end sits wholly on tail, so no dummy spans a tank node. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
 | Varactors, coupling plates, feeds and bypass (layout/varactor.py) | the two side columns and a band across the centre | The right half is drawn once and mirrored. Each varactor is two rows of 19 fingers that share their middle gate bar, so each finger is fed from both ends, in a substrate ring. Each side stacks its five coupling plates in a column whose met4 is the tank strip, its twelve feed segments in a ring of their own at the outer edge, and five bypass plates. |
-| Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. |
+| Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. The three gsw decoupling plates stand between the rails above the switch, with their top plates on vss so that the rails couple to vss rather than to gsw. |
 
 Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners.
 
-Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf and every wiring capacitor kept (layout/fingers.py), and signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The band rows keep 30 and 45 MHz of margin, and the core's own configuration simulates Magic's netlist unmerged.
+Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf (layout/fingers.py), and then takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring capacitor between its two nets (layout/mim_plates.py, see the design notes). signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The core's own configuration simulates Magic's netlist unmerged and uncorrected, whose core bench reads the top of the high band 27.3 MHz lower than the same bench on the corrected, merged netlist at ss_hot (2.6707 against 2.6980 GHz), so its row is conservative.
 
 ## Testbenches
 
 | Bench | Run | Figures |
 |---|---|---|
-| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress by device group, output amplitude, supply current, band-change error, gate offset, vtune ripple |
+| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress of every core transistor (gate-source, gate-drain and drain-source, the transistors read from the core's schematic) with each group's largest, output amplitude, supply current, band-change error, gate offset, vtune ripple |
 | startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail, buffer and whole supply current 1.8 us after en falls, and the whole supply current with en high and iref open |
@@ -159,7 +161,44 @@ Each bench runs all its points in one ngspice session, with alter and a loop, so
 - The varactor feeds are twelve segments each.
 - The core is drawn. The fixed plates are 7.4 um (0.23 pF) to re-centre the bands on the extraction, and vtune has an 18 pF bypass inside the core.
 - The model takes the tank's loss from an .ac run of the whole VCO rather than from the sizing's loss equations, so it carries the losses that the transistors carry.
+- The pair's end dummies sit wholly on tail, and the stress figure covers every terminal pair of every core transistor, read from the core's schematic.
+- The band switch's gate has a 0.89 pF MIM decoupling to vss, because the switch's own gate capacitance carried its ends' common-mode swing onto gsw and put 2.01 V across the band inverter.
+- The simulated extraction drops each MIM's own plate overlap, which Magic counts beside the device, except on the vtune bypass, and the fixed and switched plates are 7.6 and 13.8 um to re-centre the bands on it.
+- `make sim` simulates the extracted core, spread over parallel workers, and the schematic takes an explicit choice.
+- The band search is built (next section). Its threshold weight is 37/128, derived from the model's curves on the re-centred extraction, where the plan had 35/128.
+
+## Band search
+
+band_search (logic/band_search/, synthesizable SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts the divided VCO clock over a window of W reference cycles in the low band and then in the high band, with vtune held at 1.0 V, keeps both counts, and selects the low band when target <= fL + a (fH - fL), with a = 37/128. A selection decides from the held counts within a few cycles, so a relock never waits for a count. The synthesizer runs one measuring search after power-up and a selection for each channel.
+
+| Port | Direction | Width | Behaviour |
+|---|---|---|---|
+| clk | input | 1 | Reference clock, 32 MHz. Every output is registered on it. |
+| rst_n | input | 1 | Asynchronous reset, active low, released synchronously. Every output resets to 0. |
+| fdiv | input | 1 | The VCO divided by 32 by the synthesizer's prescaler (64 to 90 MHz), asynchronous to clk. It may stop at any time. |
+| start | input | 1 | One-cycle pulse that starts a search. A pulse while busy is ignored. |
+| measure | input | 1 | Sampled with start. High measures both bands and selects, low selects from the held counts. |
+| target | input | 12 | Wanted count over the window, f x W / (32 x 32 MHz): 1125 to 1325 for 2.25 to 2.65 GHz at W = 512. Sampled with start. |
+| band | output | 1 | Drives the band pin. It holds its value outside a search. |
+| busy | output | 1 | High from the cycle after start until done. |
+| done | output | 1 | One-cycle pulse at the end of a search. |
+| error | output | 1 | Set with done, and held until the next start, when the target is outside 1125 to 1325, a count is outside 1000 to 1500 (2.0 to 3.0 GHz), the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| count_low, count_high | output | 12 | The counts of the last measuring search, held until the next one. |
+
+W (512) and the settle time SETTLE (64 cycles) are parameters, and every count limit scales with W (141 to 165 for the target at W = 64). The decision's error budget below holds for W of 256 or more. W = 64 (16 MHz a count) serves only the whole-circuit run, whose two targets (2.26 and 2.64 GHz) lie at least 68 MHz from the threshold on the tune bench's points (ss_hot and ss_cold). Held counts are valid only after a measuring search whose counts passed every check.
+
+**Conditions.** From at least 100 us before a measuring start until done, the synthesizer must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped (busy can freeze it), and vtune at 1.0 V with the loop open. The logic cannot tell a ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by 3.4% over the corners. The 100 us let the varactor gates settle after a step of vtune, which reaches them through the varactor capacitance and relaxes with the gate feeds' 20 us time constant.
+
+**Timing.** At W = 512 a window is 16 us and one count is 2 MHz. After each band change the search waits SETTLE cycles (2 us), which covers the band's 50 ns settling, before it opens the window, so a measuring search takes 2 x (2 + 16) us, about 36 us. A selection raises done on the second clk edge after start.
+
+**Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 24 MHz: one to two counts of resolution and synchronizer slip (6 MHz), the varactor gate offset after a band change that the search does not wait out (6.6 MHz), and the drift of a band edge over the temperature range after the measurement (11 MHz). The band step at 1.0 V measures 124 to 134 counts, inside the 105 to 150 check.
+
+**Clock domains.** A free-running 12-bit Gray counter (gray_counter) counts fdiv in its own domain, with an asynchronous reset whose release is synchronized to fdiv (reset_sync), so the counter stays still while fdiv is absent. Two flip-flops bring the Gray value into clk every cycle (gray_sync), where it is converted to binary. Each count is the difference of the samples at the window's opening and closing, so a stopped or missing fdiv reads 0 and raises error, and nothing has to be cleared across the domains. A stall watch compares consecutive samples during each window: fdiv gives at least two edges a clk cycle, so two equal samples mean a gap, and the search ends in error. A gap longer than two clk cycles (62.5 ns) is therefore always caught, and a shorter one shortens a count by at most about five counts. The Gray bits must reach the first synchronizer stage within one fdiv period of each other. A clock-group or false-path constraint would remove those paths from timing, so the SDC must bound them with set_max_delay instead and declare only the other paths between the clocks asynchronous, with clk at 31.25 ns and fdiv at 11 ns (the VCO at 2.9 GHz).
+
+**Verification.** The search bench (`make search`, and a command bench with no corners in signoff/devtank.toml) runs the model at all five corners through the sign-off's netlists, writes each band's tuning curve at 10 mV steps into its run folder, and runs a self-checking testbench (benches/search/) in Icarus. A VCO stand-in drives fdiv at the curve's frequency at 1.0 V for the band that the logic drives, with a seeded random start phase and the varactor gate offset after each band change (6.6 MHz decaying with 20 us, run once with each sign). The testbench first checks its stand-in (the counts must be within one count of f W / 1024), then sweeps the target from 2.25 to 2.65 GHz in 2 MHz steps at each corner, in measuring searches and in selections from held counts. A choice fails when the target lies within 20 MHz of the chosen band's edge at 0.4 or 1.6 V while the other band holds it with more margin. It also runs a start while busy, a reset during a search, targets out of range on both sides, fdiv missing from reset, fdiv stopped after a good search, fdiv stopping in the last 2 us of each window and a selection before any measurement, each with its expected outputs. The reset test holds reset with fdiv stopped and with fdiv running, from time zero with every flip-flop unknown, and counts the output bits that are x or z during reset and for 24 cycles after it. The bench prints failures, checks, reset_unknown, the margin and the centred weight at each corner. The planted logic fault (tests/faults/target_bottom_refused.patch) compares the lower target limit with > instead of >=, so a 2.25 GHz target is refused, and search_failures catches it.
+
+The whole circuit with band_search acting in d_cosim and the OpenROAD flow are not built yet, and signoff/pending lists them.
 
 ## Notes for the band search
 
-The varactor gates settle with 2.4 MOhm and about 8.6 pF, a time constant near 20 us. After the enable edge or a band change the rectified gate offset (up to 14 mV) decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). The band search must count only after about 100 us, or allow that error.
+The varactor gates settle with 2.4 MOhm and about 8.6 pF, a time constant near 20 us. After the enable edge or a band change the rectified gate offset (up to 14 mV) decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). The band search's conditions hold vtune for 100 us before a measuring start, and its error budget carries the 6.6 MHz after each of its own band changes.

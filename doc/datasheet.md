@@ -29,9 +29,9 @@ You can run devtank from 1.71 to 1.89 V of supply and from -40 to 85 C, with vtu
 
 | Run | Command | Report time | Verdict |
 |---|---|---|---|
-| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 03:57 UTC | PASS |
-| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 03:58 UTC | PASS |
-| model | `make datasheet` | 2026-12-25 03:59 UTC | none |
+| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 07:12 UTC | OPEN |
+| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 06:52 UTC | PASS |
+| model | `make datasheet` | 2026-12-25 07:15 UTC | none |
 
 The report time is the modification time of build/signoff/NAME/report.json. The model run is the one that wrote this file.
 
@@ -41,29 +41,35 @@ The tune, startup, bias and spectrum benches simulate the whole VCO with vco_cor
 
 | Row | Limit | Unit | Worst (corner) | Least | Greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency of the low band (`band_bottom`) | at most 2.25 | GHz | 2.22 (ff_hot) | 2.074 | 2.22 | whole VCO, extracted core | devtank | met |
-| Highest frequency of the high band (`band_top`) | at least 2.65 | GHz | 2.695 (ss_hot) | 2.695 | 2.864 | whole VCO, extracted core | devtank | met |
-| Overlap of the two bands (`band_overlap`) | at least 50 | MHz | 99.82 (ss_hot) | 99.82 | 183.6 | whole VCO, extracted core | devtank | met |
-| Kvco between tuning points 0.1 V apart, either band (`kvco`) | at most 600 | MHz/V | 517.5 (ff_cold) | 466.9 | 517.5 | whole VCO, extracted core | devtank | met |
-| Tank differential amplitude, both bands, whole tuning range (`tank_amplitude`) | at least 0.5 | V | 1.182 (ss_hot) | 1.182 | 1.386 | whole VCO, extracted core | devtank | met |
-| Largest gate-source, gate-drain or drain-source voltage of a core device (`device_stress`) | at most 2 | V | 1.92 (ff_cold) | 1.742 | 1.92 | whole VCO, extracted core | devtank | met |
-| Buffered differential output amplitude at the divider input, typical corner (`output_typical`) | at least 0.2 | V | 0.6304 (tt) | 0.6304 | 0.6304 | whole VCO, extracted core | devtank | met |
-| Buffered differential output amplitude at the divider input (`output`) | at least 0.2 | V | 0.6157 (ss_cold) | 0.6157 | 0.6446 | whole VCO, extracted core | devtank | met |
-| Enable edge to 90% of final buffered amplitude, low band, 0.4 V tuning (`startup_time`) | at most 50 | ns | 8.814 (ss_hot) | 5.435 | 8.814 | whole VCO, extracted core | devtank | met |
-| Start-up time over fixed-seed mismatch samples (`startup_time_mismatch`) | at most 50 | ns | 7.184 (tt sample 2) | 6.046 | 7.184 | whole VCO, extracted core | devtank | met |
+| Lowest frequency of the low band (`band_bottom`) | at most 2.25 | GHz | 2.217 (ff_hot) | 2.067 | 2.217 | whole VCO, extracted core | devtank | met |
+| Highest frequency of the high band (`band_top`) | at least 2.65 | GHz | 2.687 (ss_hot) | 2.687 | 2.862 | whole VCO, extracted core | devtank | met |
+| Overlap of the two bands (`band_overlap`) | at least 50 | MHz | 87.12 (ss_hot) | 87.12 | 171.9 | whole VCO, extracted core | devtank | met |
+| Kvco between tuning points 0.1 V apart, either band (`kvco`) | at most 600 | MHz/V | 509.9 (ff_cold) | 460.5 | 509.9 | whole VCO, extracted core | devtank | met |
+| Tank differential amplitude, both bands, whole tuning range (`tank_amplitude`) | at least 0.5 | V | 1.189 (ss_hot) | 1.189 | 1.391 | whole VCO, extracted core | devtank | met |
+| Largest gate-source, gate-drain or drain-source voltage of a core device (`device_stress`) | at most 2 | V | 1.971 (ff_cold) | 1.797 | 1.971 | whole VCO, extracted core | devtank | met |
+| Buffered differential output amplitude at the divider input, typical corner (`output_typical`) | at least 0.2 | V | 0.6326 (tt) | 0.6326 | 0.6326 | whole VCO, extracted core | devtank | met |
+| Buffered differential output amplitude at the divider input (`output`) | at least 0.2 | V | 0.6191 (ss_cold) | 0.6191 | 0.646 | whole VCO, extracted core | devtank | met |
+| Enable edge to 90% of final buffered amplitude, low band, 0.4 V tuning (`startup_time`) | at most 50 | ns | 9.361 (ss_hot) | 5.462 | 9.361 | whole VCO, extracted core | devtank | met |
+| Start-up time over fixed-seed mismatch samples (`startup_time_mismatch`) | at most 50 | ns | 7.211 (tt sample 4) | 6.085 | 7.211 | whole VCO, extracted core | devtank | met |
 | Supply current, largest over both bands and the tuning range (`supply_current`) | at most 5.2 | mA | 4.263 (tt) | 4.263 | 4.263 | whole VCO, extracted core | devtank | met |
-| Model tank amplitude against the extracted core, three tuning points per band (`model_amplitude`) | at most 15 | % | 7.558 (tt) | 7.558 | 7.558 | model against the extracted core | devtank | met |
+| Model tank amplitude against the extracted core, three tuning points per band (`model_amplitude`) | at most 15 | % | 8.871 (tt) | 8.871 | 8.871 | model against the extracted core | devtank | met |
 | Phase noise at 1 MHz offset, model estimate from .noise device noise (stretch) (`phase_noise`) | at most -110 | dBc/Hz | -117.5 (ff_cold) | -118.2 | -117.5 | model estimate | devtank | met |
-| Third harmonic of the tank voltage (stretch) (`third_harmonic`) | at most -25 | dBc | -34.26 (tt) | -34.26 | -34.26 | whole VCO, extracted core | devtank | met |
-| Frequency 50 ns after a band change against the settled point, 1.0 V (`band_change_settling`) | at most 1 | % | 0.1462 (ss_hot) | 0.002778 | 0.1462 | whole VCO, extracted core | devtank | met |
-| Varactor gate mean against vvar over the last 10 ns of each tuning point (`gate_settling`) | at most 3 | mV | 1.633 (ss_cold) | 0.3206 | 1.633 | whole VCO, extracted core | devtank | met |
-| Ripple on the tuning pin behind the 1 kOhm source, peak to peak over the last 10 ns of each tuning point (`vtune_ripple`) | at most 10 | mV | 9.17 (ff_cold) | 5.376 | 9.17 | whole VCO, extracted core | devtank | met |
+| Third harmonic of the tank voltage (stretch) (`third_harmonic`) | at most -25 | dBc | -33.69 (tt) | -33.69 | -33.69 | whole VCO, extracted core | devtank | met |
+| Band search around the model at all five corners' tuning curves: wrong choices and wrong outputs in the bench's cases (`search_failures`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus around the model's curves | devtank | met |
+| Band search output bits unknown or floating during and after reset in Icarus (`search_reset_unknown`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus | devtank | met |
+| Band search acting on the whole circuit in ngspice: wrong band or count (`search_transistors`) | at most 0 |  | not measured |  |  |  | devtank | pending: not built: the whole-circuit deck cosim, with band_search in d_cosim on the transistors at every corner, is not written yet |
+| Routing and antenna violations of the band search after the OpenROAD flow (`flow_violations`) | at most 0 |  | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
+| Worst setup or hold slack of the band search at the slow Liberty corner with a 5% derate (`slack_slow`) | at least 0 | ns | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
+| Worst setup or hold slack of the band search at the fast Liberty corner with a 5% derate (`slack_fast`) | at least 0 | ns | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
+| Frequency 50 ns after a band change against the settled point, 1.0 V (`band_change_settling`) | at most 1 | % | 0.3739 (ss_cold) | 0.001228 | 0.3739 | whole VCO, extracted core | devtank | met |
+| Varactor gate mean against vvar over the last 10 ns of each tuning point (`gate_settling`) | at most 3 | mV | 1.486 (ss_cold) | 0.6226 | 1.486 | whole VCO, extracted core | devtank | met |
+| Ripple on the tuning pin behind the 1 kOhm source, peak to peak over the last 10 ns of each tuning point (`vtune_ripple`) | at most 10 | mV | 9.508 (ff_cold) | 5.492 | 9.508 | whole VCO, extracted core | devtank | met |
 | Tail current in the low band, within 5% of its 2.6 mA design value (`tail_current_low`) | 2.47 to 2.73 | mA | 2.525 (ss_cold) | 2.525 | 2.667 | whole VCO, extracted core | devtank | met |
-| Tail current in the high band, within 5% of its 2.2 mA design value (`tail_current_high`) | 2.09 to 2.31 | mA | 2.263 (ff_hot) | 2.138 | 2.263 | whole VCO, extracted core | devtank | met |
-| Enable edge to 90% of the low-band tail current (`tail_enable`) | at most 3 | ns | 0.9089 (ss_cold) | 0.7075 | 0.9089 | whole VCO, extracted core | devtank | met |
-| Tail current with en low (`tail_off`) | at most 1 | uA | 0.1674 (ss_cold) | 0.005291 | 0.1674 | whole VCO, extracted core | devtank | met |
+| Tail current in the high band, within 5% of its 2.2 mA design value (`tail_current_high`) | 2.09 to 2.31 | mA | 2.262 (ff_hot) | 2.138 | 2.262 | whole VCO, extracted core | devtank | met |
+| Enable edge to 90% of the low-band tail current (`tail_enable`) | at most 3 | ns | 0.9238 (ss_cold) | 0.7077 | 0.9238 | whole VCO, extracted core | devtank | met |
+| Tail current with en low (`tail_off`) | at most 1 | uA | 0.1699 (ss_cold) | 0.006001 | 0.1699 | whole VCO, extracted core | devtank | met |
 | Buffer current with en low (`buffer_off`) | at most 1 | uA | 0.007422 (ss_hot) | 0.004857 | 0.007422 | whole VCO, extracted core | devtank | met |
-| Highest frequency of the high band at 1.6 V tuning, extracted core with the inductor model, the bias block and the buffer as its load (`core_band_top`) | at least 2.65 | GHz | 2.702 (ss_hot) | 2.702 | 2.866 | extracted layout alone | vco_core | met |
+| Highest frequency of the high band at 1.6 V tuning, extracted core with the inductor model, the bias block and the buffer as its load (`core_band_top`) | at least 2.65 | GHz | 2.671 (ss_hot) | 2.671 | 2.836 | extracted layout alone | vco_core | met |
 
 ## Operation
 
@@ -71,34 +77,66 @@ The supply current and the output amplitude below come from the tune bench at it
 
 | Corner | Supply, low band (mA) | Supply, high band (mA) | Output amplitude, least (V at GHz) | Output amplitude, greatest (V at GHz) | Output common mode (V) |
 |---|---|---|---|---|---|
-| tt | 4.242 to 4.263 | 3.851 to 3.876 | 0.630 at 2.640 | 0.744 at 2.145 | 0.945 to 1.12 |
-| ss_hot | 4.229 to 4.246 | 3.837 to 3.861 | 0.625 at 2.526 | 0.720 at 2.080 | 0.798 to 0.961 |
-| ss_cold | 4.133 to 4.156 | 3.751 to 3.782 | 0.616 at 2.574 | 0.730 at 2.074 | 0.78 to 0.959 |
-| ff_hot | 4.364 to 4.382 | 3.964 to 3.985 | 0.645 at 2.708 | 0.757 at 2.220 | 1.12 to 1.28 |
-| ff_cold | 4.243 to 4.269 | 3.854 to 3.884 | 0.629 at 2.752 | 0.753 at 2.209 | 1.11 to 1.29 |
+| tt | 4.242 to 4.263 | 3.852 to 3.877 | 0.633 at 2.635 | 0.748 at 2.140 | 0.947 to 1.12 |
+| ss_hot | 4.229 to 4.245 | 3.837 to 3.861 | 0.627 at 2.519 | 0.724 at 2.072 | 0.798 to 0.961 |
+| ss_cold | 4.134 to 4.156 | 3.752 to 3.782 | 0.619 at 2.566 | 0.734 at 2.068 | 0.781 to 0.96 |
+| ff_hot | 4.364 to 4.382 | 3.964 to 3.985 | 0.646 at 2.706 | 0.760 at 2.217 | 1.12 to 1.28 |
+| ff_cold | 4.244 to 4.269 | 3.855 to 3.884 | 0.630 at 2.749 | 0.755 at 2.208 | 1.12 to 1.3 |
 
 The table below gives the amplitude against frequency at tt. Amplitudes are differential peak values, across tp and tn for the tank and across outp and outn for the output.
 
 | Band | vtune (V) | Frequency (GHz) | Tank (V) | Output (V) |
 |---|---|---|---|---|
-| low | 0.4 | 2.145 | 1.283 | 0.744 |
-| low | 0.7 | 2.229 | 1.323 | 0.695 |
-| low | 1.0 | 2.343 | 1.379 | 0.668 |
-| low | 1.3 | 2.434 | 1.499 | 0.688 |
-| low | 1.6 | 2.480 | 1.580 | 0.701 |
-| high | 0.4 | 2.341 | 1.333 | 0.703 |
-| high | 0.7 | 2.450 | 1.382 | 0.659 |
-| high | 1.0 | 2.595 | 1.450 | 0.631 |
-| high | 1.3 | 2.713 | 1.587 | 0.636 |
-| high | 1.6 | 2.779 | 1.696 | 0.642 |
+| low | 0.4 | 2.140 | 1.292 | 0.748 |
+| low | 0.7 | 2.221 | 1.324 | 0.702 |
+| low | 1.0 | 2.332 | 1.374 | 0.676 |
+| low | 1.3 | 2.423 | 1.493 | 0.693 |
+| low | 1.6 | 2.469 | 1.577 | 0.704 |
+| high | 0.4 | 2.342 | 1.352 | 0.705 |
+| high | 0.7 | 2.448 | 1.387 | 0.662 |
+| high | 1.0 | 2.591 | 1.445 | 0.634 |
+| high | 1.3 | 2.708 | 1.582 | 0.638 |
+| high | 1.6 | 2.774 | 1.697 | 0.644 |
 
-When en rises, the tail reaches 90% of its current within 0.765 ns at tt and 0.9089 ns (ss_cold) at worst, against a 3 ns limit. The buffered output reaches 90% of its final amplitude 7.07 ns after the enable edge at tt and 8.814 ns (ss_hot) at worst, against 50 ns.
+When en rises, the tail reaches 90% of its current within 0.783 ns at tt and 0.9238 ns (ss_cold) at worst, against a 3 ns limit. The buffered output reaches 90% of its final amplitude 7.11 ns after the enable edge at tt and 9.361 ns (ss_hot) at worst, against 50 ns.
 
 ![start-up at tt](plots/startup.png)
 
-Driven from a 1 kOhm source, vtune ripples by at most 9.17 mV (ff_cold) peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is 517.5 MHz/V (ff_cold), against 600 MHz/V.
+Driven from a 1 kOhm source, vtune ripples by at most 9.508 mV (ff_cold) peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is 509.9 MHz/V (ff_cold), against 600 MHz/V.
 
-After a change of the band pin, the frequency is within 0.1462% (ss_hot) of its settled value 50 ns after the band edge, against a 1% limit. A frequency search must therefore wait at least 50 ns after each band change. The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+After a change of the band pin, the frequency is within 0.3739% (ss_cold) of its settled value 50 ns after the band edge, against a 1% limit. A frequency search must therefore wait at least 50 ns after each band change. The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+
+## Band search
+
+band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + 0.2891 (fH - fL), with the weight 37/128. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | Reference clock, 32 MHz. Every output is registered on it. |
+| `rst_n` | input | 1 | Asynchronous reset, active low, released synchronously. Every output resets to 0. |
+| `fdiv` | input | 1 | The VCO divided by 32 by the synthesizer's prescaler, asynchronous to clk. It may stop at any time. |
+| `start` | input | 1 | One-cycle pulse that starts a search. A pulse while busy is ignored. |
+| `measure` | input | 1 | Sampled with start. High measures both bands and selects, low selects from the held counts. |
+| `target` | input | 12 | Wanted count, f x 512 / (32 x 32 MHz), 1125 to 1325 for 2.25 to 2.65 GHz. Sampled with start. |
+| `band` | output | 1 | To the VCO's band pin. It holds its value outside a search. |
+| `busy` | output | 1 | High from the cycle after start until done. |
+| `done` | output | 1 | One-cycle pulse at the end of a search. |
+| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
+
+From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
+
+The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 57401 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
+
+| Corner | Low count | High count | Step (counts) | Centred weight | Margin, model (MHz) | Margin, transistors (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 1158 | 1286 | 128 | 0.278 | 69.0 | 61.8 |
+| ss_hot | 1116 | 1250 | 134 | 0.293 | 47.8 | 42.1 |
+| ss_cold | 1110 | 1242 | 132 | 0.310 | 54.0 | 49.0 |
+| ff_hot | 1206 | 1331 | 125 | 0.255 | 74.8 | 68.6 |
+| ff_cold | 1201 | 1325 | 124 | 0.257 | 90.2 | 83.6 |
+
+The whole circuit with the band search acting and the OpenROAD flow are not built yet. The pending list holds them: search_transistors: not built: the whole-circuit deck cosim, with band_search in d_cosim on the transistors at every corner, is not written yet; flow_violations: not built: the OpenROAD flow bench of band_search is not written yet; slack_slow: not built: the OpenROAD flow bench of band_search is not written yet; slack_fast: not built: the OpenROAD flow bench of band_search is not written yet.
 
 ## Enable low and open reference
 
@@ -106,11 +144,11 @@ The bias bench (whole VCO, extracted core, devtank run) gives the currents with 
 
 | Corner | Supply, en low (uA) | Tail, en low (uA) | Buffer, en low (uA) | Supply, en high and iref open (uA) |
 |---|---|---|---|---|
-| tt | 429 | 0.00753 | 0.00614 | 129 |
-| ss_hot | 409 | 0.0103 | 0.00742 | 110 |
-| ss_cold | 407 | 0.167 | 0.00496 | 114 |
-| ff_hot | 455 | 0.00902 | 0.00719 | 149 |
-| ff_cold | 455 | 0.00529 | 0.00486 | 155 |
+| tt | 429 | 0.00857 | 0.00614 | 129 |
+| ss_hot | 409 | 0.0118 | 0.00742 | 110 |
+| ss_cold | 407 | 0.17 | 0.00496 | 114 |
+| ff_hot | 455 | 0.0099 | 0.00719 | 149 |
+| ff_cold | 455 | 0.006 | 0.00486 | 155 |
 
 The supply current with en low is 0.43 mA at tt, and it is not leakage. The bias block keeps its branches on (20 uA in the pfet diode, 20 uA in the cascode gate stack, 10 uA in the vvar stack, 200 uA in the tail branch, 40 uA in the buffer branch, 290 uA by design), with the tail branch steered to vss rather than stopped, and the vmid divider stays on. The enable edge then only steers current, so the tail reaches 90% within 3 ns, and vvar and vmid do not have to settle again. An operating-point run of the bias block alone at tt (ngspice, outside CI) gives 117 uA in the vmid divider and 20 uA in the reference, which the bench's iref source draws from vdd. With the iref pin open, behind the bench's 10 MOhm source resistor, the mirror runs at under 1% of its current, the tail and the buffer are nearly off, and the supply current falls to 129 uA at tt, nearly all of it the vmid divider. vvar then falls to about 1.0 V (same operating-point run), so after the reference returns the varactor gates need their 100 us to settle again.
 
@@ -122,16 +160,16 @@ Every figure in this section is a model figure. The model run of this file made 
 
 | Corner | Band | Frequency (GHz) | Kvco peak, 10 mV (MHz/V) | Kvco peak, 0.1 V (MHz/V) | Tune bench Kvco, 0.1 V (MHz/V) | Amplitude (V) | Start-up margin | Loaded Q | Noise factor | Phase noise at 1 MHz, worst (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | low | 2.124 to 2.471 | 398 | 397 | 386 | 1.2 to 1.54 | 3.12 to 4.02 | 8.98 to 9.86 | 6.16 to 7.38 | -119.0 at 0.9 V |
-| tt | high | 2.316 to 2.779 | 510 | 509 | 493 | 1.23 to 1.68 | 3.49 to 4.85 | 9.95 to 11.3 | 6.72 to 8.54 | -118.1 at 0.9 V |
-| ss_hot | low | 2.062 to 2.376 | 379 | 377 | 370 | 1.1 to 1.38 | 2.52 to 3.16 | 8.57 to 9.26 | 5.25 to 6.17 | -118.9 at 0.9 V |
-| ss_hot | high | 2.265 to 2.692 | 480 | 480 | 467 | 1.18 to 1.59 | 2.94 to 4.03 | 9.78 to 11.1 | 5.96 to 7.54 | -118.2 at 0.9 V |
-| ss_cold | low | 2.047 to 2.378 | 436 | 428 | 388 | 1.09 to 1.4 | 3.2 to 4.1 | 8.66 to 9.53 | 6.47 to 7.72 | -119.0 at 1.0 V |
-| ss_cold | high | 2.245 to 2.699 | 567 | 555 | 493 | 1.13 to 1.56 | 3.64 to 5.04 | 9.67 to 11.1 | 7.12 to 9.05 | -118.1 at 1.0 V |
-| ff_hot | low | 2.208 to 2.567 | 403 | 401 | 383 | 1.33 to 1.7 | 3.27 to 4.25 | 9.33 to 10.2 | 6.36 to 7.64 | -118.6 at 0.8 V |
-| ff_hot | high | 2.391 to 2.861 | 515 | 512 | 488 | 1.34 to 1.81 | 3.6 to 4.99 | 10.2 to 11.5 | 6.85 to 8.68 | -117.7 at 0.8 V |
-| ff_cold | low | 2.187 to 2.571 | 450 | 439 | 403 | 1.29 to 1.68 | 3.94 to 5.21 | 9.32 to 10.4 | 7.71 to 9.32 | -118.6 at 0.8 V |
-| ff_cold | high | 2.364 to 2.868 | 581 | 568 | 518 | 1.28 to 1.76 | 4.27 to 6 | 10.1 to 11.5 | 8.08 to 10.2 | -117.5 at 0.8 V |
+| tt | low | 2.118 to 2.459 | 395 | 395 | 377 | 1.19 to 1.52 | 3.09 to 3.97 | 8.94 to 9.79 | 6.12 to 7.31 | -119.0 at 0.9 V |
+| tt | high | 2.315 to 2.776 | 507 | 506 | 486 | 1.23 to 1.67 | 3.49 to 4.84 | 9.94 to 11.3 | 6.72 to 8.53 | -118.1 at 0.9 V |
+| ss_hot | low | 2.052 to 2.360 | 375 | 374 | 362 | 1.09 to 1.36 | 2.49 to 3.11 | 8.51 to 9.17 | 5.2 to 6.09 | -118.9 at 0.9 V |
+| ss_hot | high | 2.262 to 2.685 | 478 | 477 | 460 | 1.17 to 1.58 | 2.94 to 4.01 | 9.77 to 11.1 | 5.95 to 7.51 | -118.2 at 0.9 V |
+| ss_cold | low | 2.038 to 2.362 | 432 | 424 | 378 | 1.08 to 1.38 | 3.17 to 4.03 | 8.61 to 9.45 | 6.42 to 7.63 | -119.0 at 1.0 V |
+| ss_cold | high | 2.243 to 2.692 | 564 | 552 | 482 | 1.13 to 1.55 | 3.63 to 5.01 | 9.66 to 11 | 7.11 to 9.02 | -118.1 at 1.0 V |
+| ff_hot | low | 2.204 to 2.560 | 401 | 399 | 377 | 1.33 to 1.69 | 3.26 to 4.21 | 9.3 to 10.2 | 6.34 to 7.6 | -118.6 at 0.8 V |
+| ff_hot | high | 2.393 to 2.862 | 513 | 511 | 485 | 1.35 to 1.81 | 3.61 to 5 | 10.2 to 11.5 | 6.86 to 8.68 | -117.6 at 0.8 V |
+| ff_cold | low | 2.184 to 2.563 | 447 | 436 | 393 | 1.28 to 1.67 | 3.93 to 5.17 | 9.3 to 10.3 | 7.69 to 9.27 | -118.6 at 0.8 V |
+| ff_cold | high | 2.367 to 2.868 | 579 | 566 | 510 | 1.28 to 1.76 | 4.28 to 6.01 | 10.1 to 11.5 | 8.09 to 10.2 | -117.5 at 0.8 V |
 
 Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most 2.4% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is -117.5 dBc/Hz (ff_cold, high band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
 
@@ -143,36 +181,36 @@ The spot checks compare the model with the transistors of the whole VCO at the m
 
 | Corner | Band | vtune (V) | Model (GHz) | Transistors (GHz) | Difference (MHz) | Model amplitude (V) | Transistor amplitude (V) | Difference (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | 0.4 | 2.1245 | 2.1453 | -20.8 | 1.203 | 1.283 | -6.2 |
-| tt | low | 1.0 | 2.3247 | 2.3431 | -18.4 | 1.402 | 1.379 | +1.7 |
-| tt | low | 1.6 | 2.4712 | 2.4802 | -9.0 | 1.537 | 1.580 | -2.8 |
-| tt | high | 0.4 | 2.3157 | 2.3410 | -25.3 | 1.232 | 1.333 | -7.6 |
-| tt | high | 1.0 | 2.5755 | 2.5954 | -19.9 | 1.489 | 1.450 | +2.7 |
-| tt | high | 1.6 | 2.7790 | 2.7791 | -0.2 | 1.678 | 1.696 | -1.0 |
-| ss_hot | low | 0.4 | 2.0617 | 2.0802 | -18.5 | 1.104 | 1.182 | -6.6 |
-| ss_hot | low | 1.0 | 2.2451 | 2.2644 | -19.2 | 1.274 | 1.269 | +0.4 |
-| ss_hot | low | 1.6 | 2.3757 | 2.3878 | -12.1 | 1.381 | 1.438 | -4.0 |
-| ss_hot | high | 0.4 | 2.2652 | 2.2880 | -22.9 | 1.176 | 1.281 | -8.2 |
-| ss_hot | high | 1.0 | 2.5052 | 2.5256 | -20.3 | 1.416 | 1.394 | +1.5 |
-| ss_hot | high | 1.6 | 2.6921 | 2.6952 | -3.1 | 1.588 | 1.624 | -2.2 |
-| ss_cold | low | 0.4 | 2.0471 | 2.0740 | -26.8 | 1.093 | 1.187 | -8.0 |
-| ss_cold | low | 1.0 | 2.2324 | 2.2646 | -32.2 | 1.268 | 1.280 | -0.9 |
-| ss_cold | low | 1.6 | 2.3781 | 2.3989 | -20.8 | 1.398 | 1.473 | -5.1 |
-| ss_cold | high | 0.4 | 2.2454 | 2.2802 | -34.7 | 1.134 | 1.264 | -10.3 |
-| ss_cold | high | 1.0 | 2.4899 | 2.5279 | -38.0 | 1.366 | 1.381 | -1.1 |
-| ss_cold | high | 1.6 | 2.6985 | 2.7126 | -14.0 | 1.557 | 1.627 | -4.3 |
-| ff_hot | low | 0.4 | 2.2077 | 2.2198 | -12.2 | 1.334 | 1.386 | -3.7 |
-| ff_hot | low | 1.0 | 2.4184 | 2.4234 | -5.0 | 1.556 | 1.489 | +4.5 |
-| ff_hot | low | 1.6 | 2.5671 | 2.5636 | +3.6 | 1.698 | 1.699 | -0.1 |
-| ff_hot | high | 0.4 | 2.3906 | 2.4047 | -14.2 | 1.345 | 1.406 | -4.3 |
-| ff_hot | high | 1.0 | 2.6604 | 2.6645 | -4.1 | 1.621 | 1.529 | +6.1 |
-| ff_hot | high | 1.6 | 2.8609 | 2.8481 | +12.7 | 1.810 | 1.773 | +2.1 |
-| ff_cold | low | 0.4 | 2.1871 | 2.2089 | -21.8 | 1.289 | 1.365 | -5.6 |
-| ff_cold | low | 1.0 | 2.4068 | 2.4198 | -13.0 | 1.517 | 1.473 | +3.0 |
-| ff_cold | low | 1.6 | 2.5707 | 2.5747 | -4.1 | 1.680 | 1.704 | -1.4 |
-| ff_cold | high | 0.4 | 2.3640 | 2.3912 | -27.1 | 1.276 | 1.371 | -7.0 |
-| ff_cold | high | 1.0 | 2.6471 | 2.6614 | -14.3 | 1.550 | 1.496 | +3.6 |
-| ff_cold | high | 1.6 | 2.8678 | 2.8643 | +3.6 | 1.756 | 1.758 | -0.1 |
+| tt | low | 0.4 | 2.1177 | 2.1404 | -22.7 | 1.193 | 1.292 | -7.7 |
+| tt | low | 1.0 | 2.3155 | 2.3320 | -16.5 | 1.388 | 1.374 | +1.0 |
+| tt | low | 1.6 | 2.4592 | 2.4687 | -9.4 | 1.519 | 1.577 | -3.7 |
+| tt | high | 0.4 | 2.3154 | 2.3416 | -26.2 | 1.232 | 1.352 | -8.9 |
+| tt | high | 1.0 | 2.5737 | 2.5908 | -17.0 | 1.487 | 1.445 | +2.9 |
+| tt | high | 1.6 | 2.7756 | 2.7739 | +1.7 | 1.675 | 1.697 | -1.3 |
+| ss_hot | low | 0.4 | 2.0518 | 2.0721 | -20.4 | 1.090 | 1.189 | -8.3 |
+| ss_hot | low | 1.0 | 2.2325 | 2.2506 | -18.0 | 1.255 | 1.261 | -0.5 |
+| ss_hot | low | 1.6 | 2.3598 | 2.3731 | -13.3 | 1.358 | 1.431 | -5.1 |
+| ss_hot | high | 0.4 | 2.2622 | 2.2860 | -23.8 | 1.173 | 1.300 | -9.7 |
+| ss_hot | high | 1.0 | 2.5004 | 2.5187 | -18.3 | 1.410 | 1.388 | +1.6 |
+| ss_hot | high | 1.6 | 2.6853 | 2.6873 | -2.0 | 1.580 | 1.625 | -2.8 |
+| ss_cold | low | 0.4 | 2.0376 | 2.0675 | -30.0 | 1.081 | 1.202 | -10.1 |
+| ss_cold | low | 1.0 | 2.2200 | 2.2507 | -30.7 | 1.251 | 1.279 | -2.2 |
+| ss_cold | low | 1.6 | 2.3620 | 2.3843 | -22.4 | 1.376 | 1.471 | -6.4 |
+| ss_cold | high | 0.4 | 2.2427 | 2.2797 | -37.0 | 1.131 | 1.292 | -12.5 |
+| ss_cold | high | 1.0 | 2.4852 | 2.5204 | -35.2 | 1.361 | 1.382 | -1.6 |
+| ss_cold | high | 1.6 | 2.6916 | 2.7041 | -12.5 | 1.550 | 1.633 | -5.1 |
+| ff_hot | low | 0.4 | 2.2044 | 2.2171 | -12.7 | 1.329 | 1.391 | -4.5 |
+| ff_hot | low | 1.0 | 2.4133 | 2.4158 | -2.5 | 1.546 | 1.482 | +4.4 |
+| ff_hot | low | 1.6 | 2.5600 | 2.5558 | +4.1 | 1.685 | 1.693 | -0.4 |
+| ff_hot | high | 0.4 | 2.3933 | 2.4071 | -13.8 | 1.348 | 1.417 | -4.9 |
+| ff_hot | high | 1.0 | 2.6620 | 2.6628 | -0.8 | 1.623 | 1.519 | +6.8 |
+| ff_hot | high | 1.6 | 2.8615 | 2.8466 | +15.0 | 1.810 | 1.771 | +2.2 |
+| ff_cold | low | 0.4 | 2.1842 | 2.2076 | -23.4 | 1.284 | 1.376 | -6.7 |
+| ff_cold | low | 1.0 | 2.4018 | 2.4118 | -10.0 | 1.509 | 1.472 | +2.5 |
+| ff_cold | low | 1.6 | 2.5634 | 2.5669 | -3.4 | 1.669 | 1.703 | -2.0 |
+| ff_cold | high | 0.4 | 2.3669 | 2.3949 | -28.0 | 1.279 | 1.390 | -8.0 |
+| ff_cold | high | 1.0 | 2.6488 | 2.6590 | -10.3 | 1.552 | 1.494 | +3.9 |
+| ff_cold | high | 1.6 | 2.8685 | 2.8620 | +6.5 | 1.756 | 1.761 | -0.3 |
 
 ## Silicon varactor loss
 
@@ -180,13 +218,13 @@ The kit's nfet_01v8 model has rgatemod = 0 and trnqsmod = 0, so no simulation ab
 
 | Band | vtune (V) | Varactor loss (kOhm) | Amplitude without (V) | Amplitude with (V) | Change (%) | Start-up margin without | Start-up margin with |
 |---|---|---|---|---|---|---|---|
-| low | 0.4 | 10.32 | 1.203 | 1.118 | -7.0 | 3.12 | 2.91 |
-| low | 0.8 | 1.38 | 1.330 | 0.816 | -38.6 | 3.40 | 2.17 |
-| low | 1.0 | 37.59 | 1.402 | 1.372 | -2.2 | 3.84 | 3.75 |
-| low | 1.6 | 220.58 | 1.537 | 1.530 | -0.4 | 4.02 | 4.00 |
-| high | 0.4 | 8.69 | 1.232 | 1.112 | -9.7 | 3.49 | 3.18 |
-| high | 0.8 | 1.16 | 1.399 | 0.726 | -48.1 | 3.90 | 2.14 |
-| high | 1.0 | 36.40 | 1.489 | 1.449 | -2.7 | 4.58 | 4.44 |
-| high | 1.6 | 176.38 | 1.678 | 1.668 | -0.6 | 4.85 | 4.82 |
+| low | 0.4 | 10.47 | 1.193 | 1.111 | -6.9 | 3.09 | 2.90 |
+| low | 0.8 | 1.40 | 1.318 | 0.815 | -38.1 | 3.37 | 2.17 |
+| low | 1.0 | 37.75 | 1.388 | 1.359 | -2.1 | 3.80 | 3.71 |
+| low | 1.6 | 223.31 | 1.519 | 1.513 | -0.4 | 3.97 | 3.95 |
+| high | 0.4 | 8.76 | 1.232 | 1.113 | -9.7 | 3.49 | 3.18 |
+| high | 0.8 | 1.16 | 1.397 | 0.728 | -47.9 | 3.89 | 2.15 |
+| high | 1.0 | 36.52 | 1.487 | 1.447 | -2.7 | 4.57 | 4.43 |
+| high | 1.6 | 177.34 | 1.675 | 1.665 | -0.6 | 4.84 | 4.80 |
 
-At 0.4 V the estimate lowers the amplitude by 7.0 to 9.7%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to 1.16 to 1.38 kOhm and the amplitude falls by 39 to 48%, close to half. In the low band the loss is least at 0.85 V (0.94 kOhm), where the amplitude falls from 1.350 V to 0.693 V. In the high band the loss is least at 0.84 V (0.85 kOhm), where the amplitude falls from 1.419 V to 0.614 V. The peak Kvco at 10 mV steps rises from 398 to 643 MHz/V in the low band and from 510 to 920 MHz/V in the high band. The estimate is likely to overstate the loss under a large swing, but this has not been checked, so it stays a risk for silicon.
+At 0.4 V the estimate lowers the amplitude by 6.9 to 9.7%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to 1.16 to 1.4 kOhm and the amplitude falls by 38 to 48%, close to half. In the low band the loss is least at 0.85 V (0.95 kOhm), where the amplitude falls from 1.337 V to 0.692 V. In the high band the loss is least at 0.84 V (0.85 kOhm), where the amplitude falls from 1.418 V to 0.616 V. The peak Kvco at 10 mV steps rises from 395 to 633 MHz/V in the low band and from 507 to 913 MHz/V in the high band. The estimate is likely to overstate the loss under a large swing, but this has not been checked, so it stays a risk for silicon.

@@ -68,7 +68,7 @@ The tune bench computed the stress in its control block from hand-picked node pa
 
 ## The band inverter saw 2.01 V
 
-With every transistor counted, the band inverter's pfet read 2.01 V from gate to drain at ff_cold and 2.00 V at ff_hot (`python -m devtank.sim` at both, corrected extraction). In the low band gsw sits at vdd, and the switch's ends swing by about 0.12 V at twice the carrier with the tank's common mode. The 100 um switch's gate capacitance carried that onto gsw, which the 2 um inverter holds only through a few kOhm, so gsw rose 0.1 V past vdd and the band pin moved by 40 mV behind its 1 kOhm source. Three 12 um MIM plates (1 pF) from gsw to vss, drawn between the tank rails above the switch row, hold gsw within about 30 mV of its rail. The largest core stress is now the switch's own gate to drain, 1.97 V at ff_cold and 1.99 V at the ss_cold crossing at 1.89 V. The margin is small, and the switch's ends' common-mode swing is the part that a later change could reduce.
+With every transistor counted, the band inverter's pfet read 2.01 V from gate to drain at ff_cold and 2.00 V at ff_hot (`python -m devtank.sim` at both, corrected extraction). In the low band gsw sits at vdd, and the switch's ends swing by about 0.12 V at twice the carrier with the tank's common mode. The 100 um switch's gate capacitance carried that onto gsw, which the 2 um inverter holds only through a few kOhm, so gsw rose 0.1 V past vdd and the band pin moved by 40 mV behind its 1 kOhm source. Three 12 um MIM plates (0.89 pF at tt) from gsw to vss, drawn between the tank rails above the switch row, hold gsw within about 30 mV of its rail. The largest core stress is now the switch's own gate to drain, 1.97 V at ff_cold and 1.99 V at the ss_cold crossing at 1.89 V. The margin is small, and the switch's ends' common-mode swing is the part that a later change could reduce.
 
 ## Magic counted each MIM's plate overlap twice
 
@@ -78,7 +78,7 @@ The vtune bypass keeps its double count. The sign-off refuses a netlist of the p
 
 ## The bands moved up on the corrected extraction
 
-With the plate overlap removed, the ff_hot bottom of the low band rose from 2.220 to 2.247 GHz, 2.7 MHz inside its limit, and the ss_hot top of the high band from 2.695 to 2.719 GHz (`python -m devtank.sim` at the five corners, 6 workers). The fixed plates grew from 7.4 to 7.6 um, which moves the top about 1.5 times as far as the bottom, and the switched plates from 13.3 to 13.8 um, which moves the low band alone at the cost of overlap. The same runs then give 2.2171 GHz at the bottom (ff_hot, 32.9 MHz inside), 2.6873 GHz at the top (ss_hot, 37.3 MHz inside) and 87.1 MHz of overlap (ss_hot). The core's own configuration still simulates Magic's netlist, which reads its band top 16.6 MHz lower (2.6707 GHz at ss_hot, `signoff sim signoff/vco_core.toml core --corner ss_hot`), so its row core_band_top is conservative.
+With the plate overlap removed, the ff_hot bottom of the low band rose from 2.220 to 2.247 GHz, 2.7 MHz inside its limit, and the ss_hot top of the high band from 2.695 to 2.719 GHz (`python -m devtank.sim` at the five corners, 6 workers). The fixed plates grew from 7.4 to 7.6 um, which moves the top about 1.5 times as far as the bottom, and the switched plates from 13.3 to 13.8 um, which moves the low band alone at the cost of overlap. The same runs then give 2.2171 GHz at the bottom (ff_hot, 32.9 MHz inside), 2.6873 GHz at the top (ss_hot, 37.3 MHz inside) and 87.1 MHz of overlap (ss_hot). The core's own configuration still simulates Magic's netlist, unmerged and uncorrected. Its core bench reads the top of the high band 27.3 MHz lower than the same bench on the corrected, merged netlist (2.6707 against 2.6980 GHz at ss_hot, `signoff sim` of each, the second from a scratch configuration outside the repository), so its row core_band_top is conservative. The core bench has no top-cell wire loads, so it reads 10.7 MHz above the tune bench's 2.6873 GHz on the same netlist.
 
 ## The drawn core ran 9% slower than its schematic
 
