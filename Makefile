@@ -7,6 +7,8 @@ CORNER ?= tt
 BAND ?= both
 SIM_OPTIONS := $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(PASSIVES),--passives $(PASSIVES)) $(if $(SCHEMATIC),--schematic)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/layout/vco_core.gds
+MERGED := build/layout/vco_core_merged.spice
 
 .PHONY: all tables size sim test signoff check layout extract model datasheet search clean
 
@@ -34,15 +36,11 @@ sim: $(VENV)/done $(if $(SCHEMATIC),,$(MERGED))
 test: $(TABLES)
 	$(PY) -m pytest -v tests
 
-GDS := build/layout/vco_core.gds
-
 layout: $(VENV)/done
 	$(PY) layout/vco_core.py
 
 $(GDS): $(wildcard layout/*.py) | $(VENV)/done
 	$(PY) layout/vco_core.py
-
-MERGED := build/layout/vco_core_merged.spice
 
 extract: $(MERGED)
 

@@ -340,8 +340,8 @@ The landed drawn core, model and datasheet were read at a design review with rer
      - The README's main command simulated the schematic, which carries no wiring and misses two rows (2.277 GHz and 619 MHz/V at tt).
      - Documentation, usability
      - make sim builds and simulates the extraction by default and spreads the tune bench over parallel workers; the schematic takes SCHEMATIC=1 and the command says what it ran.
-     - make sim in a fresh clone
-     - See the README for the recorded time.
+     - make sim in a fresh clone (8 cores)
+     - The extraction ran: 2.140 GHz at the band bottom and 486 MHz/V at tt, in 67 s for the first run (venv, layout, extraction and tune bench) and 45 s for the second.
 
 Review of the changed plan with the band search
 -----------------------------------------------

@@ -106,7 +106,7 @@ make model CORNER=ff_cold   # the model at one corner, both bands
 make datasheet              # doc/datasheet.md and doc/plots from the last make signoff
 ```
 
-`make sim` draws and extracts the core first when the layout or the core's schematic is newer than the extraction, and it spreads the tune bench's 28 runs over up to eight ngspice processes (`--workers N`), each with one thread and a run folder of its own. It prints which netlist ran. In a fresh clone the first `make sim` took 1 min 25 s on 8 cores (venv, layout, extraction and the tune bench), and a second one 55 s. `make search` needs Icarus (`iverilog`, `vvp`) and the tables of `make tables`.
+`make sim` draws and extracts the core first when the layout or the core's schematic is newer than the extraction, and it spreads the tune bench's 28 runs over up to eight ngspice processes (`--workers N`), each with one thread and a run folder of its own. It prints which netlist ran. In a fresh clone on 8 cores the first `make sim` took 67 s (21 s for the venv, then the layout, the extraction and the tune bench in 46 s), and a second one 45 s. `make search` needs Icarus (`iverilog`, `vvp`) and the tables of `make tables`.
 
 `python -m devtank.sim --bench startup` (or `--bench bias`) runs the start-up or bias bench the same way, and `--step 0.625` reruns the tune bench at another time step. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the Andronov-Hopf minimum pair width, the committed sizes beside the sized ones with the reason for each, and the ledger, band edges, averaged amplitude and large-signal Kvco of the design as committed, with and without the silicon varactor loss estimate) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). It also takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring between its plates (layout/mim_plates.py), except on the vtune bypass (design notes). `make model CORNER=...` runs the model's block decks at a corner and prints both bands at 0.1 V steps, and `python -m devtank.model --band 1 --vtune 0.8 --corner ff` prints the frequency, amplitude, start-up margin and phase-noise estimate of one point, each marked as a model figure. The model reads the extraction when `make extract` has run, and the C-V table of `make tables`. `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` and fresh model runs.
 

@@ -104,7 +104,7 @@ The joined core passed Magic's and KLayout's DRC and netgen's LVS on its first r
 
 ## The schematic alone no longer places the bands
 
-Since the fixed plates were cut for the drawn core's wiring, the committed design without that wiring sits high. The sizing therefore states the extraction's loads (35 fF across the tank, 118 fF on each varactor gate, 22 fF across each coupling column, 62 fF on each switch end, 1 fF across each band-switch MIM, with each MIM's own plate overlap removed) as inputs, and every row is judged on the extracted core. `make sim` simulates the extraction and builds it first when needed, because the README's main command once showed a fresh clone the schematic, which gave 2.277 GHz at the band bottom and 619 MHz/V at tt. The schematic now takes `make sim SCHEMATIC=1`, and the command says which netlist ran and that the schematic carries no wiring.
+Since the fixed plates were cut for the drawn core's wiring, the committed design without that wiring sits high. The sizing therefore states the extraction's loads (35 fF across the tank, 118 fF on each varactor gate, 22 fF across each coupling column, 62 fF on each switch end, 1 fF across each band-switch MIM, with each MIM's own plate overlap removed) as inputs, and every row is judged on the extracted core. `make sim` simulates the extraction and builds it first when needed, because the README's main command once showed a fresh clone the schematic, which gave 2.277 GHz at the band bottom and 619 MHz/V at tt. The schematic now takes `make sim SCHEMATIC=1`, and the command says which netlist ran and that the schematic carries no wiring. The first version of the target named the extraction as a prerequisite before the Makefile defined its path, so in a fresh clone make sim asked for make extract; the paths now come first.
 
 ## Circuit slips that the model row does not see
 
