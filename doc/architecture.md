@@ -147,6 +147,7 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail, buffer and whole supply current 1.8 us after en falls, and the whole supply current with en high and iref open |
 | model | Block decks, the model, and the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band (see Model) | model against transistor amplitude, phase-noise estimate, start-up margin, output amplitude and common mode at the six points |
+| search | The model at the five corners on the extracted core, each band's curve at 10 mV steps, and band_search in Icarus around them (see Band search), once for all corners | failures and checks of the testbench, unknown output bits in reset, decision margin and centred weight at each corner |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
 Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 70 to 110 s, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations with their three and one planted faults) took 13 minutes.
@@ -191,7 +192,7 @@ W (512) and the settle time SETTLE (64 cycles) are parameters, and every count l
 
 **Timing.** At W = 512 a window is 16 us and one count is 2 MHz. After each band change the search waits SETTLE cycles (2 us), which covers the band's 50 ns settling, before it opens the window, so a measuring search takes 2 x (2 + 16) us, about 36 us. A selection raises done on the second clk edge after start.
 
-**Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 24 MHz: one to two counts of resolution and synchronizer slip (6 MHz), the varactor gate offset after a band change that the search does not wait out (6.6 MHz), and the drift of a band edge over the temperature range after the measurement (11 MHz). The band step at 1.0 V measures 124 to 134 counts, inside the 105 to 150 check.
+**Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 24 MHz: one to two counts of resolution and synchronizer slip (6 MHz), the varactor gate offset after a band change that the search does not wait out (6.6 MHz), and the drift of a band edge over the temperature range after the measurement (11 MHz). The band step at 1.0 V measures 123 to 134 counts (search bench), inside the 105 to 150 check.
 
 **Clock domains.** A free-running 12-bit Gray counter (gray_counter) counts fdiv in its own domain, with an asynchronous reset whose release is synchronized to fdiv (reset_sync), so the counter stays still while fdiv is absent. Two flip-flops bring the Gray value into clk every cycle (gray_sync), where it is converted to binary. Each count is the difference of the samples at the window's opening and closing, so a stopped or missing fdiv reads 0 and raises error, and nothing has to be cleared across the domains. A stall watch compares consecutive samples during each window: fdiv gives at least two edges a clk cycle, so two equal samples mean a gap, and the search ends in error. A gap longer than two clk cycles (62.5 ns) is therefore always caught, and a shorter one shortens a count by at most about five counts. The Gray bits must reach the first synchronizer stage within one fdiv period of each other. A clock-group or false-path constraint would remove those paths from timing, so the SDC must bound them with set_max_delay instead and declare only the other paths between the clocks asynchronous, with clk at 31.25 ns and fdiv at 11 ns (the VCO at 2.9 GHz).
 

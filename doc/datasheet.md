@@ -29,15 +29,15 @@ You can run devtank from 1.71 to 1.89 V of supply and from -40 to 85 C, with vtu
 
 | Run | Command | Report time | Verdict |
 |---|---|---|---|
-| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 07:12 UTC | OPEN |
+| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 07:32 UTC | OPEN |
 | vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 06:52 UTC | PASS |
-| model | `make datasheet` | 2026-12-25 07:15 UTC | none |
+| model | `make datasheet` | 2026-12-25 07:35 UTC | none |
 
 The report time is the modification time of build/signoff/NAME/report.json. The model run is the one that wrote this file.
 
 ## Specification
 
-The tune, startup, bias and spectrum benches simulate the whole VCO with vco_core taken from its extraction (build/layout/vco_core_merged.spice) and with the bias block, the buffer and the inductor as schematics. The source column calls this "whole VCO, extracted core". The model_amplitude row compares the model with a transient of that same circuit, and the phase noise is a model estimate from .noise device noise. The vco_core run simulates the extracted layout alone, from Magic's own netlist. The sign-off's table reads "met on the schematic" for the devtank rows, but the core in those benches is the extraction, so the sources are given here instead. Stretch rows are goals beyond the specification.
+The tune, startup, bias and spectrum benches simulate the whole VCO with vco_core taken from its extraction (build/layout/vco_core_merged.spice) and with the bias block, the buffer and the inductor as schematics. The source column calls this "whole VCO, extracted core". The model_amplitude row compares the model with a transient of that same circuit, and the phase noise is a model estimate from .noise device noise. The vco_core run simulates the extracted layout alone, from Magic's own netlist, which counts each MIM's plate overlap a second time beside the device. Its core bench therefore reads the top of the high band 27.3 MHz lower than the same bench on the corrected netlist at ss_hot (2.6707 against 2.6980 GHz, design notes), so its row core_band_top is conservative. The devtank benches take the corrected netlist, in which only the vtune bypass keeps that overlap (pending row vtune_bypass_plates). The sign-off's table reads "met on the schematic" for the devtank rows, but the core in those benches is the extraction, so the sources are given here instead. Stretch rows are goals beyond the specification.
 
 | Row | Limit | Unit | Worst (corner) | Least | Greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -126,17 +126,17 @@ band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the ba
 
 From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
 
-The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 57401 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
+The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 45431 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
 
 | Corner | Low count | High count | Step (counts) | Centred weight | Margin, model (MHz) | Margin, transistors (MHz) |
 |---|---|---|---|---|---|---|
 | tt | 1158 | 1286 | 128 | 0.278 | 69.0 | 61.8 |
-| ss_hot | 1116 | 1250 | 134 | 0.293 | 47.8 | 42.1 |
+| ss_hot | 1117 | 1251 | 134 | 0.293 | 47.8 | 42.1 |
 | ss_cold | 1110 | 1242 | 132 | 0.310 | 54.0 | 49.0 |
 | ff_hot | 1206 | 1331 | 125 | 0.255 | 74.8 | 68.6 |
-| ff_cold | 1201 | 1325 | 124 | 0.257 | 90.2 | 83.6 |
+| ff_cold | 1201 | 1324 | 123 | 0.257 | 90.2 | 83.6 |
 
-The whole circuit with the band search acting and the OpenROAD flow are not built yet. The pending list holds them: search_transistors: not built: the whole-circuit deck cosim, with band_search in d_cosim on the transistors at every corner, is not written yet; flow_violations: not built: the OpenROAD flow bench of band_search is not written yet; slack_slow: not built: the OpenROAD flow bench of band_search is not written yet; slack_fast: not built: the OpenROAD flow bench of band_search is not written yet.
+The whole circuit with the band search acting (row search_transistors) and the OpenROAD flow (rows flow_violations, slack_slow and slack_fast) are not built yet, and the pending list holds 4 rows of the devtank run.
 
 ## Enable low and open reference
 
