@@ -150,7 +150,7 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | search | The model at the five corners on the extracted core, each band's curve at 10 mV steps, and band_search in Icarus around them (see Band search), once for all corners | failures and checks of the testbench, unknown output bits in reset, decision margin and centred weight at each corner |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
-Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 70 to 110 s, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations with their three and one planted faults) took 13 minutes.
+Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 70 to 110 s, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations with their four and one planted faults, the logic bench included) took 13 min 50 s, with the same values.csv as the work tree's run.
 
 ## Changes from the first plan
 
