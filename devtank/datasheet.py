@@ -11,6 +11,7 @@ import tomllib
 import numpy as np
 
 from devtank import measure, model, raw, tank
+from devtank import search as search_bench
 from devtank.corners import ROOT
 
 RUNS = ROOT / "build" / "signoff"
@@ -36,7 +37,6 @@ SOURCES = {"vco_core": "extracted layout alone", "model.amp_error_pct": "model a
 SEARCH_NAMES = ("failures", "checks", "reset_unknown", "margin_min_mhz", "a_mid_min", "a_mid_max", "a_used",
                 *(f"{kind}_{corner}{unit}" for corner in CORNERS for kind, unit in (("margin", "_mhz"), ("a_mid", ""))))
 SEARCH_COUNTS = re.compile(r"^info (\w+): counts (\d+) and (\d+), expected", re.M)
-SEARCH_VOLTAGES = (0.4, 1.0, 1.6)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # Mirror branches that stay on with en low (uA, design currents of circuits/bias.spice)
@@ -469,10 +469,9 @@ def document(found, records, noise, loss, made):
     search, weight = found["search"], found["search"]["a_used"]
     decision = []
     for corner in CORNERS:
-        points = {(int(row[0]), round(row[1], 1)): row[2] * 1e3 for row in tune[corner]}
-        low, high = points[(0, 1.0)], points[(1, 1.0)]
-        threshold = low + weight * (high - low)
-        transistors = min(threshold - points[(1, 0.4)], points[(0, 1.6)] - threshold)
+        rows = {band: tune[corner][tune[corner][:, 0] == band] for band in model.BANDS}
+        curve = search_bench.Curve(corner, rows[0][:, 1], rows[0][:, 2] * 1e3, rows[1][:, 2] * 1e3)
+        transistors = search_bench.decision_margin(curve, weight)
         count_low, count_high = found["search_counts"][corner]
         decision.append([corner, count_low, count_high, count_high - count_low, f"{search[f'a_mid_{corner}']:.3f}",
                          f"{search[f'margin_{corner}_mhz']:.1f}", f"{transistors:.1f}"])

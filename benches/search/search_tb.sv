@@ -412,15 +412,37 @@ module search_tb;
     expect_error(result, middle, 1'b0);
   endtask
 
+  // A measuring search at the middle target with fdiv stopped at a time after its start
+  // A good search with the preceding target runs first. A positive gap restarts fdiv after it,
+  // otherwise fdiv stays stopped.
+  task automatic interrupted_search(input int preceding, input real stop_ns, input real gap_ns,
+                                    output result_t result, output logic band_before);
+    real started;
+    int  middle;
+    middle = (TARGET_MIN + TARGET_MAX) / 2;
+    run_fdiv();
+    search(1'b1, preceding, result);
+    expect_choice(result, preceding);
+    band_before = band;
+    fork
+      search(1'b1, middle, result);
+      begin
+        @(posedge start);
+        started = $realtime + CLK_HALF_NS;
+        #(started + stop_ns - $realtime) running = 1'b0;
+        if (gap_ns > 0.0) #(gap_ns) running = 1'b1;
+      end
+    join
+    $display("info %s %s: error %b, counts %0d and %0d", corner_name, case_name, result.error,
+             result.count_low, result.count_high);
+  endtask
+
   // fdiv stopping for good in the last 2 us of either window
   // Each case starts from a good search that leaves the low or the high band, in turn.
   task automatic case_fdiv_stopping();
     result_t result;
     real     leads[8];
-    real     started;
-    real     closing;
     int      middle;
-    int      preceding;
     logic    band_before;
     middle = (TARGET_MIN + TARGET_MAX) / 2;
     leads = '{2000.0, 1500.0, 1000.0, 600.0, 300.0, 150.0, 80.0, 30.0};
@@ -428,22 +450,8 @@ module search_tb;
       foreach (leads[i]) begin
         if (window) case_name = $sformatf("fdiv_stopping_high_%0dns", $rtoi(leads[i]));
         else case_name = $sformatf("fdiv_stopping_low_%0dns", $rtoi(leads[i]));
-        run_fdiv();
-        preceding = i % 2 ? TARGET_MAX - 2 : TARGET_MIN + 2;
-        search(1'b1, preceding, result);
-        expect_choice(result, preceding);
-        band_before = band;
-        fork
-          search(1'b1, middle, result);
-          begin
-            @(posedge start);
-            started = $realtime + CLK_HALF_NS;
-            closing = started + (window + 1) * (SETTLE + W) * CLK_NS;
-            #(closing - leads[i] - $realtime) running = 1'b0;
-          end
-        join
-        $display("info %s %s: error %b, counts %0d and %0d", corner_name, case_name, result.error,
-                 result.count_low, result.count_high);
+        interrupted_search(i % 2 ? TARGET_MAX - 2 : TARGET_MIN + 2,
+                           (window + 1) * (SETTLE + W) * CLK_NS - leads[i], 0.0, result, band_before);
         if (result.error === 1'b1) begin
           expect_error(result, middle, band_before);
           search(1'b0, middle, result);
@@ -462,8 +470,6 @@ module search_tb;
   task automatic case_fdiv_gap();
     result_t result;
     real     gaps[3];
-    real     started;
-    real     middle_time;
     int      middle;
     logic    band_before;
     middle = (TARGET_MIN + TARGET_MAX) / 2;
@@ -472,22 +478,8 @@ module search_tb;
       foreach (gaps[i]) begin
         if (window) case_name = $sformatf("fdiv_gap_high_%0dns", $rtoi(gaps[i]));
         else case_name = $sformatf("fdiv_gap_low_%0dns", $rtoi(gaps[i]));
-        run_fdiv();
-        search(1'b1, TARGET_MAX - 2, result);
-        expect_choice(result, TARGET_MAX - 2);
-        band_before = band;
-        fork
-          search(1'b1, middle, result);
-          begin
-            @(posedge start);
-            started = $realtime + CLK_HALF_NS;
-            middle_time = started + (window * (SETTLE + W) + SETTLE + W / 2) * CLK_NS;
-            #(middle_time - $realtime) running = 1'b0;
-            #(gaps[i]) running = 1'b1;
-          end
-        join
-        $display("info %s %s: error %b, counts %0d and %0d", corner_name, case_name, result.error,
-                 result.count_low, result.count_high);
+        interrupted_search(TARGET_MAX - 2, (window * (SETTLE + W) + SETTLE + W / 2) * CLK_NS, gaps[i], result,
+                           band_before);
         expect_error(result, middle, band_before);
         search(1'b0, middle, result);
         expect_error(result, middle, band_before);
