@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/vco_core.gds
 MERGED := build/layout/vco_core_merged.spice
 
-.PHONY: all tables size sim test signoff check layout extract model datasheet search clean
+.PHONY: all tables size sim test signoff check layout extract model datasheet search cosim clean
 
 all: tables size
 
@@ -53,7 +53,17 @@ $(MERGED): $(GDS) $(CORE_SCHEMATIC)
 	$(PY) layout/fingers.py build/extracted/vco_core.spice build/layout/vco_core_fingers.spice
 	$(PY) layout/mim_plates.py build/layout/vco_core_fingers.spice $(MERGED) --keep=vtune,vss
 
-signoff: $(GDS) $(MERGED)
+# The whole-circuit bench runs the band search's RTL in ngspice through d_cosim
+COSIM := build/cosim/band_search_cosim.vvp
+RTL := $(wildcard logic/band_search/*.sv)
+
+$(COSIM): logic/cosim/band_search_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s band_search_cosim -o $@ $^
+
+cosim: $(COSIM)
+
+signoff: $(GDS) $(MERGED) $(COSIM)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -39,9 +39,9 @@ let supply = @vsupply[dc]
 shell rm -f tune.raw
 set appendwrite
 
-* runs 0 to 25 are tuning points, 26 the enable edge, 27 the band change
+* runs 0 to 25 are tuning points, 26 the enable edge, 27 and 28 the band changes
 let run = 0
-while run < 28
+while run < 29
   let bandlevel = 0
   if run ge 13
     let bandlevel = supply
@@ -66,6 +66,14 @@ while run < 28
   if run eq 27
     let tune = 1.0
     alter @vbandsel[pwl] = [ 0 0 10n 0 10.1n $&supply 1 $&supply ]
+    let start = 0
+    let stop = 72n
+  end
+
+  * band change, high to low at 10 ns, 1.0 V
+  if run eq 28
+    let tune = 1.0
+    alter @vbandsel[pwl] = [ 0 $&supply 10n $&supply 10.1n 0 1 0 ]
     let start = 0
     let stop = 72n
   end

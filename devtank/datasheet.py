@@ -33,13 +33,24 @@ LOSS_POINTS = [(band, vtune) for band in model.BANDS for vtune in (0.4, 0.8, 1.0
 BAND_WORDS = {0: "low", 1: "high"}
 SOURCES = {"vco_core": "extracted layout alone", "model.amp_error_pct": "model against the extracted core",
            "model.pn_1mhz_dbc": "model estimate", "bench": "whole VCO, extracted core",
-           "search.failures": "logic in Icarus around the model's curves", "search.reset_unknown": "logic in Icarus"}
+           "search.failures": "logic in Icarus around the model's curves", "search.reset_unknown": "logic in Icarus",
+           "search.margin_min_mhz": "logic bench, model's curves", "cosim.failures": "whole VCO, extracted core, RTL in d_cosim",
+           "flow.violations": "stock OpenROAD flow", "flow.slack_slow_ns": "stock OpenROAD flow, slow Liberty",
+           "flow.slack_fast_ns": "stock OpenROAD flow, fast Liberty", "flow.reset_unknown": "flow netlist in Icarus"}
 SEARCH_NAMES = ("failures", "checks", "reset_unknown", "margin_min_mhz", "a_mid_min", "a_mid_max", "a_used",
                 *(f"{kind}_{corner}{unit}" for corner in CORNERS for kind, unit in (("margin", "_mhz"), ("a_mid", ""))))
+BAND_CHANGE_NAMES = ("band_change_up_pct", "band_change_down_pct", "band_change_up_amp_v", "band_change_down_amp_v")
+COSIM_NAMES = ("failures", "measure_band", "measure_error", "select_band", "select_error", "count_low", "count_high",
+               "count_low_difference", "count_high_difference", "measure_cycles", "select_cycles")
+FLOW_NAMES = ("violations", "routing_violations", "antenna_nets", "slack_slow_ns", "slack_fast_ns", "setup_slow_ns",
+              "hold_slow_ns", "setup_fast_ns", "hold_fast_ns", "gray_slack_slow_ns", "gray_slack_fast_ns", "area_um2",
+              "cells", "reset_unknown", "flow_time_s")
 SEARCH_COUNTS = re.compile(r"^info (\w+): counts (\d+) and (\d+), expected", re.M)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 # Mirror branches that stay on with en low (uA, design currents of circuits/bias.spice)
+RTL = ROOT / "logic" / "band_search" / "band_search.sv"
+WEIGHT = re.compile(r"localparam int A_NUM = (\d+);")
 MIRROR = {"pfet diode": 20, "cascode gate stack": 20, "vvar stack": 10, "tail branch": 200, "buffer branch": 40}
 
 
@@ -48,6 +59,13 @@ class DatasheetError(RuntimeError):
 
 
 # Readers
+
+def rtl_weight():
+    found = WEIGHT.search(need(RTL))
+    if not found:
+        raise DatasheetError(f"no A_NUM in {relative(RTL)}")
+    return int(found.group(1))
+
 
 def number(text, where):
     try:
@@ -196,8 +214,15 @@ def gather():
         paths = {corner: spec / bench / corner / log for corner in CORNERS}
         found[bench] = {corner: read_printed(need(path), relative(path), wanted) for corner, path in paths.items()}
     found["tune"] = {corner: tune_table(corner) for corner in CORNERS}
+    paths = {corner: spec / "tune" / corner / "post.log" for corner in CORNERS}
+    found["band_change"] = {corner: read_printed(need(path), relative(path), BAND_CHANGE_NAMES)
+                            for corner, path in paths.items()}
     path = spec / "search" / "tt" / "command.log"
     found["search"] = read_printed(need(path), relative(path), SEARCH_NAMES)
+    paths = {corner: spec / "cosim" / corner / "post.log" for corner in CORNERS}
+    found["cosim"] = {corner: read_printed(need(path), relative(path), COSIM_NAMES) for corner, path in paths.items()}
+    path = spec / "flow" / "tt" / "command.log"
+    found["flow"] = read_printed(need(path), relative(path), FLOW_NAMES)
     path = spec / "search" / "tt" / "search.log"
     counts = {corner: (int(low), int(high)) for corner, low, high in SEARCH_COUNTS.findall(need(path))}
     if set(counts) != set(CORNERS):
@@ -467,15 +492,39 @@ def document(found, records, noise, loss, made):
                      f"{bands[band]['amplitude']:.3f} V to {bands[band]['lossy_amplitude']:.3f} V." for band in model.BANDS)
     # Band search margins on the model's curves and on the tune bench's transistors
     search, weight = found["search"], found["search"]["a_used"]
+    weight_rtl = rtl_weight()
+    if abs(weight - weight_rtl / 128) > 1e-4:
+        raise DatasheetError(f"the search bench used a = {weight}, the RTL sets {weight_rtl}/128")
+    change = found["band_change"]
+    change_rows = [[corner, fmt(change[corner]["band_change_up_pct"], 3), fmt(change[corner]["band_change_up_amp_v"], 3),
+                    fmt(change[corner]["band_change_down_pct"], 3), fmt(change[corner]["band_change_down_amp_v"], 3)]
+                   for corner in CORNERS]
+    dip = min((change[corner][f"band_change_{way}_amp_v"], corner, way) for corner in CORNERS for way in ("up", "down"))
     decision = []
     for corner in CORNERS:
-        rows = {band: tune[corner][tune[corner][:, 0] == band] for band in model.BANDS}
-        curve = search_bench.Curve(corner, rows[0][:, 1], rows[0][:, 2] * 1e3, rows[1][:, 2] * 1e3)
+        by_band = {band: tune[corner][tune[corner][:, 0] == band] for band in model.BANDS}
+        curve = search_bench.Curve(corner, by_band[0][:, 1], by_band[0][:, 2] * 1e3, by_band[1][:, 2] * 1e3)
         transistors = search_bench.decision_margin(curve, weight)
         count_low, count_high = found["search_counts"][corner]
         decision.append([corner, count_low, count_high, count_high - count_low, f"{search[f'a_mid_{corner}']:.3f}",
                          f"{search[f'margin_{corner}_mhz']:.1f}", f"{transistors:.1f}"])
-    pending_parts = [f"{key}: {reason}" for key, reason in devtank["pending"].items()]
+    cosim = found["cosim"]
+    cosim_rows = [[corner, f"{cosim[corner]['measure_band']:.0f}", f"{cosim[corner]['select_band']:.0f}",
+                   f"{cosim[corner]['count_low']:.0f}", f"{cosim[corner]['count_low_difference']:+.2f}",
+                   f"{cosim[corner]['count_high']:.0f}", f"{cosim[corner]['count_high_difference']:+.2f}",
+                   f"{cosim[corner]['failures']:.0f}"] for corner in CORNERS]
+    cycles = {name: {cosim[corner][name] for corner in CORNERS} for name in ("measure_cycles", "select_cycles")}
+    if any(len(values) != 1 for values in cycles.values()):
+        raise DatasheetError(f"the cosim runs' search times differ between corners: {cycles}")
+    cycles = {name: int(values.pop()) for name, values in cycles.items()}
+    overhead = cycles["measure_cycles"] - 2 * (64 + 4)
+    measure_default = 2 * (512 + 64) + overhead
+    flow = found["flow"]
+    flow_rows = [[corner, fmt(flow[f"setup_{corner}_ns"], 3), fmt(flow[f"hold_{corner}_ns"], 3),
+                  fmt(flow[f"gray_slack_{corner}_ns"], 3)] for corner in ("slow", "fast")]
+    pending_parts = [f"{key} ({reason.strip()})" for key, _, reason in
+                     (line.strip().partition(" ") for line in need(ROOT / "signoff" / "pending").splitlines())
+                     if key]
 
     corners = devtank["corners"]
     corner_text = ", ".join(f"{entry['name']} ({entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C, "
@@ -513,6 +562,10 @@ The report time is the modification time of build/signoff/NAME/report.json. The 
 The tune, startup, bias and spectrum benches simulate the whole VCO with vco_core taken from its extraction (build/layout/vco_core_merged.spice) and with the bias block, the buffer and the inductor as schematics. The source column calls this "whole VCO, extracted core". The model_amplitude row compares the model with a transient of that same circuit, and the phase noise is a model estimate from .noise device noise. The vco_core run simulates the extracted layout alone, from Magic's own netlist, which counts each MIM's plate overlap a second time beside the device. Its core bench therefore reads the top of the high band 27.3 MHz lower than the same bench on the corrected netlist at ss_hot (2.6707 against 2.6980 GHz, design notes), so its row core_band_top is conservative. The devtank benches take the corrected netlist, in which only the vtune bypass keeps that overlap (pending row vtune_bypass_plates). The sign-off's table reads "met on the schematic" for the devtank rows, but the core in those benches is the extraction, so the sources are given here instead. Stretch rows are goals beyond the specification.
 
 {table(["Row", "Limit", "Unit", "Worst (corner)", "Least", "Greatest", "Source", "Run", "Status"], rows)}
+The phase-noise figure is the model's estimate, and it still leaves out the tail's low-frequency noise through the frequency pushing. The tail current sets the amplitude, and the amplitude moves the frequency by up to about 100 MHz/mA, so the tail current's flicker noise puts the phase noise near -88 dBc/Hz at 1 MHz, over the -110 dBc/Hz row (design review, finding 29, whose runs are outside the sign-off). The row's status and a sign-off pass do not cover that path until the model carries it.
+
+The pending list (signoff/pending) holds {len(pending_parts)} {'entry' if len(pending_parts) == 1 else 'entries'} with {'its' if len(pending_parts) == 1 else 'their'} reason: {'; '.join(pending_parts) if pending_parts else 'none'}.
+
 ## Operation
 
 The supply current and the output amplitude below come from the tune bench at its 26 points, and the output common mode from the model bench's transient at its six points (both on the whole VCO with the extracted core, devtank run). The supply current is limited to 5.2 mA at tt, and the differential output amplitude must be at least 0.2 V at every corner. The common mode has no limit.
@@ -527,11 +580,11 @@ When en rises, the tail reaches 90% of its current within {fmt(values['tail_enab
 
 Driven from a 1 kOhm source, vtune ripples by at most {worst('vtune_ripple', 'mV')} peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is {worst('kvco', 'MHz/V')}, against 600 MHz/V.
 
-After a change of the band pin, the frequency is within {worst('band_change_settling', '%')} of its settled value 50 ns after the band edge, against a 1% limit. A frequency search must therefore wait at least 50 ns after each band change. The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+After a change of the band pin, the frequency is within {worst('band_change_settling', '%')} of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). From high to low the switch passes its lossy half-on state while the extra tail leg's gate is still rising, so the tank dips further that way. A frequency search must therefore wait at least 50 ns after each band change.\n\n{table(['Corner', 'Low to high, error at 50 ns (%)', 'Low to high, least tank (V)', 'High to low, error at 50 ns (%)', 'High to low, least tank (V)'], change_rows)}\nThe tank's least amplitude through a change is {dip[0]:.3f} V ({dip[1]}, {'low to high' if dip[2] == 'up' else 'high to low'}), above the 0.5 V that the tank amplitude row sets for the settled tank.\n\nThe varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
 
 ## Band search
 
-band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + {weight:.4f} (fH - fL), with the weight 37/128. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
+band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + {weight:.4f} (fH - fL), with the weight {weight_rtl}/128 set in the RTL. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -544,15 +597,29 @@ band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the ba
 | `band` | output | 1 | To the VCO's band pin. It holds its value outside a search. |
 | `busy` | output | 1 | High from the cycle after start until done. |
 | `done` | output | 1 | One-cycle pulse at the end of a search. |
-| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused for two clk cycles (62.5 ns) or more during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
 | `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
 
 From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
 
+A shorter gap of fdiv, or a stop for good in the last three clk cycles of the high window, can end with a normal choice, because the synchronizer lags and consecutive samples still differ. fdiv gives at most three edges a clk cycle, and the stall watch needs one in every watched cycle, so such a gap takes at most 4 counts off a window, and such a stop at most 2 (the search bench's case 80 ns before the end read 2 counts fewer at tt). The threshold then falls by at most 5.7 MHz (4 counts of the low window) or 2.3 MHz (4 counts of the high window), inside the margin that the table below leaves beyond the error budget.
+
 The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made {fmt(search['checks'], 6)} checks with {fmt(search['failures'], 3)} failures, and the reset test found {fmt(search['reset_unknown'], 3)} unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
 
 {table(["Corner", "Low count", "High count", "Step (counts)", "Centred weight", "Margin, model (MHz)", "Margin, transistors (MHz)"], decision)}
-The whole circuit with the band search acting (row search_transistors) and the OpenROAD flow (rows flow_violations, slack_slow and slack_fast) are not built yet, and the pending list holds {len(pending_parts)} rows of the devtank run.
+### On the transistors
+
+The cosim bench (devtank run) runs the whole VCO as the tune bench does (extracted core, bias, buffer, inductor, 150 fF on each output and 1 kOhm sources) with band_search compiled by Icarus and run inside ngspice through d_cosim, at W = 64 (16 MHz a count) and a 4-cycle settle. A divide-by-32 of outp - outn on the bench side stands in for the prescaler, and band reaches its pin with a 100 ps edge through 1 kOhm. A measuring search with a 2.26 GHz target (141), which only the low band holds, is followed by a selection with a 2.64 GHz target (165), which only the high band holds. A corner fails when band is wrong after either search, error is set, done is missing, or a count differs by more than one from the run's own count over the same window (the edges of outp - outn between the clk edges that open and close it, divided by 32).
+
+{table(["Corner", "Band after measuring", "Band after selection", "Low count", "Low count minus run", "High count", "High count minus run", "Failures"], cosim_rows)}
+The measuring search took {cycles['measure_cycles']} clk cycles from the start edge to done at W = 64 and SETTLE = 4, which is 2 (W + SETTLE) + {overhead}. At the default W = 512 and SETTLE = 64 that is {measure_default} cycles, {measure_default * 31.25e-3:.1f} us at 32 MHz. A selection took {cycles['select_cycles']} {'cycle' if cycles['select_cycles'] == 1 else 'cycles'} ({cycles['select_cycles'] * 31.25:.1f} ns).
+
+### Place and route
+
+The flow bench (devtank run) takes band_search with its default parameters through the kit's stock OpenROAD flow (platform sky130hd), which repairs timing at the slow (sky130_fd_sc_hd__ss_100C_1v60) and the fast (sky130_fd_sc_hd__ff_n40C_1v95) Liberty corner. The constraints set clk to 31.25 ns and fdiv to 11 ns (the VCO at 2.9 GHz), a derate of 0.95 on early and 1.05 on late paths, and input and output delays on clk. The Gray bus from the counter to the synchronizer's first stage is bounded to one fdiv period, and every other path between the clocks is false. After the flow, the routed design is timed with its parasitics at each Liberty corner alone.
+
+{table(["Liberty corner", "Setup slack (ns)", "Hold slack (ns)", "Gray bus slack (ns)"], flow_rows)}
+The block takes {fmt(flow['area_um2'], 4)} um2 of standard cells ({flow['cells']:.0f} cells without fill and tap cells). Detailed routing leaves {flow['routing_violations']:.0f} violations and the antenna check {flow['antenna_nets']:.0f} nets, {flow['violations']:.0f} violations in all. The reset test of the logic bench, run in Icarus on the flow's final netlist with the kit's cell models, found {flow['reset_unknown']:.0f} unknown output bits. The flow took {flow['flow_time_s'] / 60:.0f} minutes on 2 cores.
 
 ## Enable low and open reference
 
@@ -568,7 +635,7 @@ Every figure in this section is a model figure. The model run of this file made 
 ![model tuning curves](plots/tuning.png)
 
 {table(["Corner", "Band", "Frequency (GHz)", "Kvco peak, 10 mV (MHz/V)", "Kvco peak, 0.1 V (MHz/V)", "Tune bench Kvco, 0.1 V (MHz/V)", "Amplitude (V)", "Start-up margin", "Loaded Q", "Noise factor", "Phase noise at 1 MHz, worst (dBc/Hz)"], per_band)}
-Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most {(max(ratios) - 1) * 100:.1f}% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is {max(noisiest)[0]:.1f} dBc/Hz ({max(noisiest)[1]}, {BAND_WORDS[max(noisiest)[2]]} band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
+Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most {(max(ratios) - 1) * 100:.1f}% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is {max(noisiest)[0]:.1f} dBc/Hz ({max(noisiest)[1]}, {BAND_WORDS[max(noisiest)[2]]} band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the tail's low-frequency noise through the frequency pushing, near -88 dBc/Hz at 1 MHz and the largest term (see Specification), the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
 
 ![model Kvco and amplitude](plots/kvco_amplitude.png)
 

@@ -209,7 +209,12 @@ class BandChange:
     band: int
     vtune: float
     frequency: float
+    least_amplitude: float
     where: str
+
+    @property
+    def direction(self):
+        return "up" if self.band == 1 else "down"
 
 
 def measure_point(wave, where):
@@ -249,13 +254,19 @@ def measure_band_change(wave, where):
     vtune = round(time_mean(time, wave["vtune"]), 2)
     start, stop = edge + BAND_SETTLE, edge + BAND_SETTLE + WINDOW
     if time[-1] < stop * (1 - 1e-9):
-        return BandChange(band, vtune, None, f"{where}: run ends at {time[-1] * 1e9:.1f} ns, before "
-                                             f"{stop * 1e9:.1f} ns (band edge at {edge * 1e9:.1f} ns)")
+        return BandChange(band, vtune, None, None, f"{where}: run ends at {time[-1] * 1e9:.1f} ns, before "
+                                                   f"{stop * 1e9:.1f} ns (band edge at {edge * 1e9:.1f} ns)")
+
+    # Take the least tank cycle from the edge to the end of the run
+    through = time >= edge
+    passing = cycles(time[through], (wave["tp"] - wave["tn"])[through])
+    least = float(np.min(passing.amplitudes)) if len(passing.amplitudes) else passing.amplitude
+
     window = (time >= start) & (time <= stop)
     tank = cycles(time[window], (wave["tp"] - wave["tn"])[window])
     if len(tank.crossings) < MIN_CROSSINGS or tank.amplitude < MIN_AMPLITUDE:
-        return BandChange(band, vtune, None, f"{where}: no oscillation 50 ns after the band edge")
-    return BandChange(band, vtune, tank.frequency, where)
+        return BandChange(band, vtune, None, least, f"{where}: no oscillation 50 ns after the band edge")
+    return BandChange(band, vtune, tank.frequency, least, where)
 
 
 def probed_nets(devices):
@@ -360,7 +371,7 @@ def tune_figures(points, changes, stress):
     figures["out_amp_min_v"] = lowest(point.output_amplitude for point in points)
     figures["idd_ma"] = highest(point.current for point in points) * 1e3
 
-    # Compare the band change with its settled point
+    # Compare each band change with its settled point, in both directions
     errors, reasons = [], []
     settled = {point.key: point for point in points}
     for change in changes:
@@ -371,8 +382,12 @@ def tune_figures(points, changes, stress):
             reasons.append(f"{change.where}: no settled point in band {change.band} at {change.vtune:.2f} V")
         else:
             errors.append(relative_error_pct(change.frequency, reference.frequency))
-    if not changes:
-        problems["band_change_error_pct"] = "no band-change run in the file"
+            figures[f"band_change_{change.direction}_pct"] = errors[-1]
+        if change.least_amplitude is not None:
+            figures[f"band_change_{change.direction}_amp_v"] = change.least_amplitude
+    directions = sorted(change.direction for change in changes)
+    if directions != ["down", "up"]:
+        problems["band_change_error_pct"] = f"expected one band change each way, found {directions or 'none'}"
     elif reasons:
         problems["band_change_error_pct"] = "; ".join(reasons)
     else:

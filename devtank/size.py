@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import time
 from dataclasses import replace
@@ -10,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq, fsolve
 
 from devtank import hopf
-from devtank.corners import corner, corners
+from devtank.corners import corner, corners, ROOT
 from devtank.tank import (amplitude_at, BANDS, BUFFER, buffer_capacitance, BUFFER_CURRENT, BUFFER_GM_ID,
                           BUFFER_LENGTH, COUPLING, Design, DRAWN, fixed_parts, FIXED_PLATES, inductor_admittance,
                           INDUCTOR_HALF, INDUCTOR_HALF_RESISTANCE, inductor_quality, Kit, operating_source,
@@ -54,6 +55,10 @@ AMPLITUDE_FLOOR = 0.5
 KVCO_AMPLITUDE = 1.0
 STRESS_CEILING = 1.7
 LOWEST_TAIL = 0.3e-3
+
+# Tune bench logs of the last sign-off run, for the pair's stress on the transistors
+TUNE_LOGS = ROOT / "build" / "signoff" / "devtank" / "spec" / "tune"
+PAIR_STRESS = re.compile(r"^stress_pair_v = (\S+)\s*$", re.M)
 
 # Why each committed size stands where it does
 REASONS = {
@@ -487,7 +492,11 @@ def window_checks(kits, design, found):
             else:
                 needed = f"reached at {bounds[label] * 1e3:.2f} mA"
             where = " at vtune 1.0" if label == "Kvco floor" else ""
-            lines.append(f"    {label} {limit:g} V{where}: {'holds' if holds else 'FAILS'} ({needed})")
+            if label == "ceiling":
+                lines.append(f"    {label} {limit:g} V, a proxy for device_stress: {'holds' if holds else 'exceeded'} "
+                             f"({needed}); {transistor_stress()}")
+            else:
+                lines.append(f"    {label} {limit:g} V{where}: {'holds' if holds else 'FAILS'} ({needed})")
         floors = [value for label, value in bounds.items() if label != "ceiling"]
         if None in floors or bounds["ceiling"] is None:
             lines.append("    no tail current window found")
@@ -497,6 +506,20 @@ def window_checks(kits, design, found):
             lines.append(f"    NO tail current meets every limit: floors need {max(floors) * 1e3:.2f} mA, "
                          f"the ceiling allows {bounds['ceiling'] * 1e3:.2f} mA")
     return lines
+
+
+def transistor_stress():
+    """The pair's largest stress over the corners of the last sign-off run's tune bench, as text."""
+    found = {}
+    for path in sorted(TUNE_LOGS.glob("*/*.log")):
+        values = PAIR_STRESS.findall(path.read_text(errors="replace"))
+        if values:
+            found[path.parent.name] = max(float(value) for value in values)
+    if not found:
+        return f"no tune bench log under {TUNE_LOGS.relative_to(ROOT)} to compare (make signoff)"
+    worst = max(found, key=found.get)
+    return (f"the tune bench puts the pair at {found[worst]:.3f} V at most ({worst}, {len(found)} corners of the "
+            f"last sign-off run), against the 2.0 V row")
 
 
 def needed_current(kits, design, band, label, limit):

@@ -283,7 +283,7 @@ The band search section of the plan was reviewed before design from the specific
      - Band search
      - A free-running Gray counter synchronized into clk, each count the difference of two samples, and error when the band step is outside 105 to 150 counts.
      - search bench, cases fdiv missing from reset, fdiv stopped after a good search, fdiv stopping in the last 2 us of each window
-     - Met: search_failures 0 of 45431 checks; every stop ends in error with band restored.
+     - Met: search_failures 0 of 45431 checks. Every stop that leaves a watched clk cycle without an fdiv edge ends in error with band restored. A stop within the last three clk cycles of the high window ends with a normal choice and takes at most 2 counts off it (80 ns before the end: 1287 against 1289 counts at tt; 30 ns: none), and a gap under 62.5 ns at most 4 counts of a window. At W = 512 that moves the threshold by at most 5.7 MHz (low window) or 2.3 MHz (high window).
    * - 18
      - A prescaler one modulus off (33 at tt) gives counts that a working VCO gives at ss_hot, and no count check can see it.
      - Band search
@@ -294,14 +294,14 @@ The band search section of the plan was reviewed before design from the specific
      - No run shows the whole circuit with the band search acting; a full search would take about 44 min a corner.
      - Binding row (search_transistors)
      - W and the settle time are parameters, so the whole-circuit run can use W = 64 and a 4-cycle settle.
-     - cosim deck at every corner
-     - Open: not built yet, on the pending list.
+     - cosim bench at every corner (``signoff run signoff/devtank.toml``)
+     - Met: search_transistors 0 at all five corners. The measuring search picks the low band for 2.26 GHz and the selection the high band for 2.64 GHz, and each count lies within 0.53 of the run's own count over its window (145 and 160 at tt, 140 and 157 at ss_hot). A corner takes about 6 minutes on one thread.
    * - 20
      - The stock flow has no slow or fast Liberty for sky130hd, so CORNERS = slow fast stops at floorplan.
      - Binding rows (flow_violations, slack_slow, slack_fast)
      - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES to the kit's ss_100C_1v60 and ff_n40C_1v95 libraries.
-     - flow bench
-     - Open: not built yet, on the pending list.
+     - flow bench (``signoff run signoff/devtank.toml``)
+     - Met: flow_violations 0, slack_slow 0.336 ns (hold, setup 5.097 ns), slack_fast 0.177 ns (hold, setup 9.230 ns), flow_reset_unknown 0, 8572 um2 in 790 cells.
    * - 21
      - A search before each lock (100 us of vtune hold and 36 us of search) does not fit a 150 us turnaround.
      - Band search
@@ -374,8 +374,8 @@ The plan as changed here (the architecture document with the re-centred bands, t
      - A clock-group or false-path constraint between clk and fdiv removes the Gray bus from timing, so nothing would check the skew that the synchronizer relies on.
      - Risk (flow rows)
      - The flow's SDC must bound the Gray bus to the first synchronizer stage with set_max_delay and declare only the other paths asynchronous. Recorded in the architecture document and the pending flow entry.
-     - flow bench
-     - Open: the flow is not built yet.
+     - flow bench, Gray bus paths counted in each one-corner timing session
+     - Met: all 12 paths from the counter to the first synchronizer stage are timed by the 11 ns bound, with 9.81 ns of slack at the slow corner and 10.65 ns at the fast one. No hold path from fdiv to clk and no path from clk to fdiv is timed, and the flow script fails if either is.
    * - S4
      - The 47.8 MHz decision margin comes from the model's curves, which read up to 1.6% off the transistors, and the crossings were not searched.
      - Risk
@@ -390,3 +390,49 @@ The plan as changed here (the architecture document with the re-centred bands, t
      - 2.6707 and 2.6980 GHz.
 
 The same review recomputed the overlaps from the band edges, the MIM corner spread, the stress bounds, the tail headroom, the start-up time, the supply current, the buffer's swing, the gate feeds' time constant, the search's count limits and timing at W = 512, the Gray sampling and wrap, the reset sequence, the planted fault and the CPU time of the tune and logic benches, and found them sound.
+
+Review of the band search and the core repairs
+----------------------------------------------
+
+The landed band search, the core's repairs and the documents were read at a design review, with the tune deck reversed at five corners, Icarus runs of the search with fdiv stopped near the window's end, and a noise study of the tail. Results come from ``signoff run signoff/devtank.toml`` (report of 2026-12-25 12:32 UTC, SIGNOFF PASS) on the design as committed unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 25
+     - The tune bench changed the band only from low to high. From high to low the switch crosses its lossy half-on state while the extra tail leg's gate is still rising, and the review's reversed runs read 0.534% at 50 ns (ss_cold) and a tank dip to 0.540 V (ss_hot), which no bench measured.
+     - Binding row (band_change_settling)
+     - The tune bench runs both directions at 1.0 V at every corner (29 runs), band_change_settling takes the worse, and the post prints the least tank amplitude through each change. The datasheet gives both directions.
+     - tune at five corners
+     - Met: 0.534% at worst (ss_cold, high to low) against 1%, 0.374% at worst from low to high. The tank's least amplitude through a change is 0.522 V (ss_cold, high to low), 0.639 V at worst from low to high.
+   * - 26
+     - search_failures fails a choice only within 20 MHz of an edge, looser than the decision's 23.6 MHz error budget, and the least-margin figure gated nothing, so a weight leaving 21 MHz would pass.
+     - Binding row (search)
+     - A row of the design's own, search_margin: the search bench's least margin over the five corners' curves, at least 24 MHz. The planted logic fault is still caught by search_failures.
+     - search bench; faults stage with target_bottom_refused
+     - Met: 47.79 MHz (ss_hot). The planted fault is caught.
+   * - 27
+     - The README, the datasheet and finding 17's result said that every fdiv stop ends in error, but a stop in the last two or three clk cycles of the high window, or a gap shorter than about two cycles, ends with a normal choice.
+     - Documentation
+     - The bound is stated in the README, the datasheet, the architecture document and finding 17's row: at most 4 counts off a window for a short gap and 2 for a stop in the high window's last watched cycle, 5.7 MHz (low window) or 2.3 MHz (high window) on the threshold at W = 512.
+     - search bench, cases fdiv stopping 80 and 30 ns before the end of the high window
+     - Met: both end with a normal choice, 1287 against 1289 counts at tt for 80 ns and no count lost for 30 ns, within the bound. Every gap of 70 ns or more ends in error.
+   * - 28
+     - The output mean disagreed between the documents and its run, the changes list kept the stale 7.4 um plates, the datasheet typed the weight 37/128 into its text, and make size printed "ceiling 1.7 V: FAILS" in CI's log with no row failing.
+     - Documentation
+     - The output mean is 0.78 to 1.30 V from the model bench's transient in both port tables, the changes list points at the plate entry, the datasheet reads A_NUM from the RTL and stops if the search bench used another weight, and make size calls the ceiling a proxy for device_stress and prints the tune bench's largest pair stress beside it. CI runs make size after the sign-off.
+     - make datasheet; make size in CI
+     - Met: the datasheet reads 37/128 from the RTL; make size prints the ceiling as a proxy beside the transistors' 1.835 V (ff_hot) against the 2.0 V row.
+   * - 29
+     - The phase-noise estimate leaves out the tail's low-frequency noise through the frequency pushing (61.8 MHz/mA at tt, up to 101.5 MHz/mA), which the review puts at -87.7 dBc/Hz at 1 MHz against the -110 dBc/Hz stretch row. The row holds only because the model omits the path.
+     - Stretch row (phase_noise)
+     - Not fixed here. The README and the datasheet say beside the figure that the estimate leaves out the path and that a sign-off pass does not cover it. The fix (a pushing term in the model and a quieter tail mirror) is the next change of the plan.
+     - none yet (review's runs, outside CI)
+     - Open: the phase_noise row reads -117.5 dBc/Hz (ff_cold) without the path.

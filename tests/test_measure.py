@@ -1,10 +1,8 @@
 """Tests of the raw reader and the waveform measurements"""
 
-import importlib.util
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,8 +14,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from devtank import devices, measure, raw  # noqa: E402
+from conftest import run_module  # noqa: E402
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # Tuning points of the tune_points deck, by band and vtune from 0.4 to 1.6 V
 VTUNES = [round(0.4 + 0.1 * k, 2) for k in range(13)]
@@ -47,7 +45,11 @@ TUNE_FIGURES = {
     "stress_tail_v": (1.10, 1e-4),           # the tuning points, above the 1.0 V of the other runs
     "out_amp_min_v": (0.26, 0.0026),
     "idd_ma": (4.93, 1e-3),
-    "band_change_error_pct": (0.4, 0.02),    # against the low band, the band changed to
+    "band_change_error_pct": (0.4, 0.02),    # high to low, the worse of the two changes
+    "band_change_down_pct": (0.4, 0.02),
+    "band_change_up_pct": (0.2, 0.02),
+    "band_change_down_amp_v": (0.8, 0.008),
+    "band_change_up_amp_v": (0.5, 0.005),     # the dip 10 to 20 ns after the edge
     "gate_offset_mv": (7.5, 0.01),           # gn 7.5 mV below vvar outweighs gp 5 mV above
     "vtune_ripple_mv": (6.0, 0.05),          # 6 mV peak to peak at 4.8 GHz on the low band at 1.4 V
 }
@@ -56,16 +58,9 @@ STRESS_CORE = ROOT / "tests" / "cases" / "stress_core.spice"
 DEVICES = devices.mos_devices(path=STRESS_CORE)
 
 
-def load_make_cases():
-    spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    return load_make_cases().make(tmp_path_factory.mktemp("cases"))
+def cases(tmp_path_factory, make_cases):
+    return make_cases.make(tmp_path_factory.mktemp("cases"))
 
 
 @pytest.fixture(scope="session")
@@ -74,17 +69,7 @@ def tune_plots(cases):
 
 
 def run_measure(*arguments, env=None):
-    """Run the command line and return its result and the figures it printed."""
-    if env is None:
-        env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, "-m", "devtank.measure", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=env, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return done, figures
+    return run_module("devtank.measure", *arguments, env=env)
 
 
 # Reader
@@ -110,7 +95,7 @@ def test_reader_complex(cases):
 
 
 def test_reader_appended_plots(tune_plots):
-    assert len(tune_plots) == 28
+    assert len(tune_plots) == 29
     for plot in tune_plots:
         for name in measure.TUNE_VECTORS:
             assert name in plot
@@ -239,7 +224,8 @@ def test_sine_at_2g4(tune_plots, cases):
 
 def test_every_tuning_point(tune_plots, cases):
     points, enables, changes, stress = measure.classify(tune_plots, cases["tune"] / "tune.raw", DEVICES)
-    assert len(points) == 26 and len(enables) == 1 and len(changes) == 1 and len(stress) == 28
+    assert len(points) == 26 and len(enables) == 1 and len(changes) == 2 and len(stress) == 29
+    assert sorted(change.direction for change in changes) == ["down", "up"]
     for point in points:
         index = VTUNES.index(point.vtune)
         expected = TABLE[point.band]
@@ -305,6 +291,15 @@ def test_band_change_run_is_required(tune_plots):
     figures, problems = measure.tune_figures(points, changes, stress)
     assert "band_change_error_pct" in problems
     assert "band_change_error_pct" not in figures
+
+
+def test_band_change_needs_both_directions(tune_plots):
+    plots = [plot for plot in tune_plots if not (plot["time"][-1] > 50e-9 and plot["band"][0] < 0.9)]
+    assert len(plots) == 28
+    points, _, changes, stress = measure.classify(plots, "tune.raw", DEVICES)
+    figures, problems = measure.tune_figures(points, changes, stress)
+    assert "one band change each way" in problems["band_change_error_pct"]
+    assert "band_change_down_pct" in figures and "band_change_up_pct" not in figures
 
 
 # Device stress

@@ -29,10 +29,15 @@ module reset_check #(
   logic [11:0] count_high[2];
   int          seed = SEED;
 
-  band_search #(
+  // A gate-level netlist (NETLIST) takes no parameters and holds the defaults
+  band_search
+`ifndef NETLIST
+  #(
       .W(W),
       .SETTLE(SETTLE)
-  ) stopped (
+  )
+`endif
+  stopped (
       .clk(clk),
       .rst_n(rst_n),
       .fdiv(fdiv_stopped),
@@ -47,10 +52,14 @@ module reset_check #(
       .count_high(count_high[0])
   );
 
-  band_search #(
+  band_search
+`ifndef NETLIST
+  #(
       .W(W),
       .SETTLE(SETTLE)
-  ) running (
+  )
+`endif
+  running (
       .clk(clk),
       .rst_n(rst_n),
       .fdiv(fdiv_running),

@@ -1,8 +1,8 @@
 Tune test input: change from the high to the low band at 20 ns, vtune 1.0 V
 * The tank runs at 2.505 GHz until 55 ns, at 2.342332 GHz (0.4% above the settled low band
 * point) until 82 ns and at 2.2 GHz after, so only the window 50 to 60 ns after the edge
-* reads 0.4%.
-btp tp 0 v = 0.9 + 0.4*sin(2*pi*1e9*(time < 55n ? 2.505*time : (time < 82n ? 2.342332*time : 2.2*time)))
+* reads 0.4%. The phase runs on across each step, so that no cycle is cut short.
+btp tp 0 v = 0.9 + 0.4*sin(2*pi*1e9*(time < 55n ? 2.505*time : (time < 82n ? 2.505*55n + 2.342332*(time - 55n) : 2.505*55n + 2.342332*27n + 2.2*(time - 82n))))
 btn tn 0 v = 1.8 - v(tp)
 voutp outp 0 sin(0.7 0.2 2.4e9)
 boutn outn 0 v = 1.4 - v(outp)

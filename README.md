@@ -22,7 +22,7 @@ devtank is a 2.4 GHz LC voltage-controlled oscillator IP on SKY130 for the synth
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only, fingers merged and each MIM's double-counted plate overlap removed except on the vtune bypass) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). The model rows compare devtank's model (`python -m devtank.model`) with a transient of that same circuit at six points of each corner, and the phase noise is the model's estimate from .noise device noise. The datasheet gives every figure with its limit, worst corner, source and run.
+Every figure in the table below comes from one run of `signoff run signoff/devtank.toml` at the five corners of the specification (tt 1.8 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V -40 C, ff_hot 1.89 V 85 C, ff_cold 1.89 V -40 C), in which vco_core is simulated from its Magic extraction (capacitance only, fingers merged and each MIM's double-counted plate overlap removed except on the vtune bypass) and the inductor, bias and buffer from their schematics, except core_band_top, which comes from `signoff run signoff/vco_core.toml` (extracted core alone, with Magic's netlist unmerged). The model rows compare devtank's model (`python -m devtank.model`) with a transient of that same circuit at six points of each corner, and the phase noise is the model's estimate from .noise device noise. The datasheet gives every figure with its limit, worst corner, source and run.
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
@@ -38,15 +38,18 @@ Every figure below comes from one run of `signoff run signoff/devtank.toml` at t
 | Start-up time, 10 mismatch samples | at most 50 ns | | 7.2 (tt, sample 4) | extracted layout | met |
 | Supply current, typical | at most 5.2 mA | 4.26 | 4.26 (tt) | extracted layout | met |
 | Model amplitude against the extracted core | at most 15% | 8.9 | 8.9 (tt) | model against the extracted core | met |
-| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -118.1 | -117.5 (ff_cold) | model estimate | met |
+| Phase noise at 1 MHz (stretch) | at most -110 dBc/Hz | -118.1 | -117.5 (ff_cold) | model estimate, tail pushing left out | met on an incomplete estimate |
 | Third harmonic of the tank (stretch) | at most -25 dBc | -33.7 | -33.7 (tt) | extracted layout | met |
 | Band search failures around the model, five corners' curves | 0 | 0 | 0 | logic (Icarus) around the model | met |
 | Band search unknown output bits in reset | 0 | 0 | 0 | logic (Icarus) | met |
-| Band search on the whole circuit | 0 | | | | pending, not built |
-| Flow routing and antenna violations | 0 | | | | pending, not built |
-| Worst slack at the slow and the fast Liberty corner, 5% derate | at least 0 ns | | | | pending, not built |
+| Band search on the whole circuit, wrong band or count | 0 | 0 | 0 (every corner) | extracted layout, RTL in d_cosim | met |
+| Flow routing and antenna violations | 0 | | 0 | stock OpenROAD flow | met |
+| Worst slack at the slow Liberty corner, 5% derate | at least 0 ns | | 0.336 (hold) | stock OpenROAD flow | met |
+| Worst slack at the fast Liberty corner, 5% derate | at least 0 ns | | 0.177 (hold) | stock OpenROAD flow | met |
 | Top of the high band, core alone | at least 2.65 GHz | | 2.671 (ss_hot) | extracted layout | met |
-| Band-change settling, 50 ns after the edge | at most 1% | 0.105 | 0.374 (ss_cold) | extracted layout | met |
+| Band-change settling, 50 ns after the edge, worse direction | at most 1% | 0.338 | 0.534 (ss_cold, high to low) | extracted layout | met |
+| Band search margin inside both bands, five corners' curves | at least 24 MHz | | 47.8 (ss_hot) | logic (Icarus) around the model | met |
+| Band search unknown output bits in reset, flow netlist | 0 | | 0 | flow netlist (Icarus) | met |
 | Varactor gate mean against vvar | at most 3 mV | 0.67 | 1.49 (ss_cold) | extracted layout | met |
 | vtune ripple, peak to peak | at most 10 mV | 7.3 | 9.5 (ff_cold) | extracted layout | met |
 | Tail current, low band | 2.47 to 2.73 mA | 2.59 | 2.53 (ss_cold) | extracted layout | met |
@@ -55,7 +58,11 @@ Every figure below comes from one run of `signoff run signoff/devtank.toml` at t
 | Tail current with en low | at most 1 uA | 0.009 | 0.170 (ss_cold) | extracted layout | met |
 | Buffer current with en low | at most 1 uA | 0.006 | 0.007 (ss_hot) | extracted layout | met |
 
-The last eight rows are the design's own. The band search's logic bench made 45431 checks with no failure, and on the tune bench's transistor points its threshold lies at least 42 MHz inside both bands (ss_hot). signoff/pending lists every row and part that is not met or not built yet, with its reason: the band search on the whole circuit and its OpenROAD flow, the specification's later work, and the vtune bypass plates, whose double-counted plate overlap stays in the simulated extraction because the sign-off refuses a netlist that holds under half of Magic's capacitance. With that overlap removed too, the vtune ripple reads 9.95 mV at ff_cold (design notes).
+The last ten rows are the design's own. The band search's logic bench made 45431 checks with no failure, and on the tune bench's transistor points its threshold lies at least 42 MHz inside both bands (ss_hot). On the whole circuit at every corner, with the RTL running in d_cosim at W = 64, the measuring search picked the low band for a 2.26 GHz target and the selection the high band for 2.64 GHz, with each count within 0.6 of the run's own. The stock OpenROAD flow places and routes band_search in 8572 um2 (790 cells) with no violation.
+
+The phase-noise estimate still leaves out the tail's low-frequency noise through the frequency pushing (design review, finding 29). The tail current sets the amplitude and the amplitude moves the frequency, so the tail current's flicker noise puts the phase noise near -88 dBc/Hz at 1 MHz, over the -110 dBc/Hz row. That figure comes from the review's runs, not from the sign-off, and neither the row's status nor SIGNOFF PASS covers that path until the model carries it.
+
+signoff/pending lists every row and part that is not met or not built yet, with its reason. It holds one entry, the vtune bypass plates, whose double-counted plate overlap stays in the simulated extraction because the sign-off refuses a netlist that holds under half of Magic's capacitance. With that overlap removed too, the vtune ripple reads 9.95 mV at ff_cold (design notes).
 
 ![vco_core layout](doc/layout.png)
 
@@ -70,7 +77,7 @@ The core (`make layout`, layout/vco_core.py) is clean in Magic's and KLayout's D
 | band | input | 1.8 V CMOS | Low selects the low band. The frequency is within 1% 50 ns after a change and settles its last few MHz over about 100 us. |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output. 18 pF to vss inside the core. Behind a 1 kOhm source it ripples by at most 9.5 mV peak to peak (tune bench, ff_cold). |
 | iref | input | 20 uA | Sunk by the bias block. |
-| outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
+| outp, outn | output | 0.78 to 1.30 V mean while oscillating (model bench transient, five corners) | Each drives 150 fF, the divider input included. |
 
 ## Band search
 
@@ -86,14 +93,14 @@ band_search (logic/band_search/) picks the band for the synthesizer. A measuring
 | target | input | 12 | f x 512 / (32 x 32 MHz): 1125 to 1325 for 2.25 to 2.65 GHz. |
 | band | output | 1 | To the band pin. It holds its value outside a search. |
 | busy, done | output | 1 | done is a one-cycle pulse at the end of a search. |
-| error | output | 1 | With done: target out of range, a count outside 1000 to 1500, the band step outside 105 to 150 counts, a pause of fdiv during a window, or no valid held counts. band then returns to its value before the search. |
+| error | output | 1 | With done: target out of range, a count outside 1000 to 1500, the band step outside 105 to 150 counts, a pause of fdiv of two clk cycles (62.5 ns) or more during a window, or no valid held counts. band then returns to its value before the search. |
 | count_low, count_high | output | 12 | The last measuring search's counts. |
 
-From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift. The window (W) and the settle time after each band change (SETTLE, 64 cycles) are parameters. The architecture document gives the decision's error budget and the clock-domain crossing.
+From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift. A shorter gap of fdiv, or a stop in the last clk cycles of the high window, can end with a normal choice. Such a gap takes at most 4 counts off a window, and a stop for good in the high window's last watched cycle at most 2. At W = 512 that lowers the threshold by at most 5.7 MHz (4 counts of the low window) or 2.3 MHz (4 counts of the high window). The datasheet gives the decision's margin at each corner. The window (W) and the settle time after each band change (SETTLE, 64 cycles) are parameters. The architecture document gives the decision's error budget and the clock-domain crossing.
 
 ## Using it
 
-You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice, Icarus Verilog (`iverilog`, `vvp`), Python 3.11 with venv, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Makefile creates its own virtual environment (numpy, scipy, matplotlib, gdstk, pytest) in `.venv` on first use.
+You need the SKY130 kit in `$PDK_ROOT` (sky130A), ngspice with its d_cosim code model, Icarus Verilog (`iverilog`, `vvp`), the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD and Yosys, Python 3.11 with venv, and the sign-off command `signoff`, which the project uses as its sign-off and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The Makefile creates its own virtual environment (numpy, scipy, matplotlib, gdstk, pytest) in `.venv` on first use.
 
 ```
 make sim                    # the whole VCO at tt on the extracted core, both bands: frequency, tank and output amplitude
@@ -101,12 +108,13 @@ make sim CORNER=ss BAND=0   # ss (ss_hot), ff (ff_hot) or any corner name; band 
 make sim CORNER=ff_hot VDD=1.71 PASSIVES=high   # a corner crossed with another supply, TEMP or passive corner
 make sim SCHEMATIC=1        # the core's schematic instead, which carries no wiring
 make search                 # the band search's logic bench around the model at the five corners
+make cosim                  # band_search compiled by Icarus for the whole-circuit run (build/cosim)
 make check                  # the tests, then signoff run on every configuration in signoff/
 make model CORNER=ff_cold   # the model at one corner, both bands
 make datasheet              # doc/datasheet.md and doc/plots from the last make signoff
 ```
 
-`make sim` draws and extracts the core first when the layout or the core's schematic is newer than the extraction, and it spreads the tune bench's 28 runs over up to eight ngspice processes (`--workers N`), each with one thread and a run folder of its own. It prints which netlist ran. In a fresh clone on 8 cores the first `make sim` took 67 s (21 s for the venv, then the layout, the extraction and the tune bench in 46 s), and a second one 45 s. `make search` needs Icarus (`iverilog`, `vvp`) and the tables of `make tables`.
+`make sim` draws and extracts the core first when the layout or the core's schematic is newer than the extraction, and it spreads the tune bench's 28 runs over up to eight ngspice processes (`--workers N`), each with one thread and a run folder of its own. It prints which netlist ran. In a fresh clone on 8 cores the first `make sim` took 67 s (21 s for the venv, then the layout, the extraction and the tune bench in 46 s), and a second one 45 s. `make search` needs Icarus (`iverilog`, `vvp`) and the tables of `make tables`. `.venv/bin/python logic/flow/flow.py` takes band_search through the stock OpenROAD flow into build/flow (about 2.5 minutes on 2 cores) and prints its violations, the slack at each Liberty corner and the reset test on its netlist. `signoff sim signoff/devtank.toml cosim --corner tt` runs the whole circuit with the search acting at one corner, about 6 minutes on one thread.
 
 `python -m devtank.sim --bench startup` (or `--bench bias`) runs the start-up or bias bench the same way, and `--step 0.625` reruns the tune bench at another time step. The other targets are `make tables` (nfet_01v8 sweeps at the five corners into build/tables), `make size` (the Andronov-Hopf minimum pair width, the committed sizes beside the sized ones with the reason for each, and the ledger, band edges, averaged amplitude and large-signal Kvco of the design as committed, with and without the silicon varactor loss estimate) and `make test` (pytest alone). `make layout` draws the core into build/layout/vco_core.gds and redraws doc/layout.png, and `make extract` extracts it with Magic (build/extracted/vco_core.spice) and writes the netlist that the sign-off simulates, with each set of parallel fingers merged into one device (build/layout/vco_core_merged.spice). It also takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring between its plates (layout/mim_plates.py), except on the vtune bypass (design notes). `make model CORNER=...` runs the model's block decks at a corner and prints both bands at 0.1 V steps, and `python -m devtank.model --band 1 --vtune 0.8 --corner ff` prints the frequency, amplitude, start-up margin and phase-noise estimate of one point, each marked as a model figure. The model reads the extraction when `make extract` has run, and the C-V table of `make tables`. `make datasheet` writes doc/datasheet.md and its plots from the last `make signoff` and fresh model runs.
 

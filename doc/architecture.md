@@ -29,7 +29,7 @@ devtank is a 2.4 GHz LC VCO for the synthesizer of a wireless microcontroller, o
 | band | input | 1.8 V CMOS | Low selects the low band (switched capacitor on, extra tail leg on). |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output, 1 kOhm source impedance in the testbenches. 18 pF to vss inside the core. |
 | iref | input | 20 uA | Sunk by the bias block. |
-| outp, outn | output | 0.80 to 1.31 V mean while oscillating | Each drives 150 fF, the divider input included. |
+| outp, outn | output | 0.78 to 1.30 V mean while oscillating (model bench transient, five corners) | Each drives 150 fF, the divider input included. |
 
 ## Blocks
 
@@ -142,12 +142,14 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 
 | Bench | Run | Figures |
 |---|---|---|
-| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change from low to high at 1.0 V (72 ns). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress of every core transistor (gate-source, gate-drain and drain-source, the transistors read from the core's schematic) with each group's largest, output amplitude, supply current, band-change error, gate offset, vtune ripple |
+| tune | 26 tuning points (0.4 to 1.6 V in 0.1 V steps, each band), each a transient of its own from the operating point with a 400 uA, 200 ps differential kick, written from 13 to 25 ns at a 1.25 ps step; the enable edge in the high band at 0.4 V (40 ns); a band change each way at 1.0 V, low to high and high to low (72 ns each). Each tuning point runs twice: the first pass (5 ps step) measures how far the floating varactor gates' mean has moved from vvar by rectification, and the second injects the opposite charge at the start, so that the gates' mean sits within a few mV of vvar as in steady state. | band edges, overlap, Kvco, amplitudes, stress of every core transistor (gate-source, gate-drain and drain-source, the transistors read from the core's schematic) with each group's largest, output amplitude, supply current, band-change error each way (the worse is the row's) and the least tank amplitude through each change, gate offset, vtune ripple |
 | startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail, buffer and whole supply current 1.8 us after en falls, and the whole supply current with en high and iref open |
 | model | Block decks, the model, and the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band (see Model) | model against transistor amplitude, phase-noise estimate, start-up margin, output amplitude and common mode at the six points |
 | search | The model at the five corners on the extracted core, each band's curve at 10 mV steps, and band_search in Icarus around them (see Band search), once for all corners | failures and checks of the testbench, unknown output bits in reset, decision margin and centred weight at each corner |
+| cosim | The whole VCO as in the tune bench at 1.0 V, with band_search (W = 64, SETTLE = 4) compiled by Icarus and run inside ngspice through d_cosim, a divide-by-32 of outp - outn on the bench side as fdiv and a 32 MHz clk. A measuring search with a 2.26 GHz target, then a selection with a 2.64 GHz target, 4.53 us at a 5 ps step | band, error and done after each search, both counts against the run's own count over each window, the search time in clk cycles |
+| flow | band_search through the kit's stock OpenROAD flow (sky130hd) with its slow and fast Liberty corners, then each corner alone on the routed design with its parasitics, and the logic bench's reset test in Icarus on the final netlist with the kit's cell models, once for all corners | routing and antenna violations, setup and hold slack at each Liberty corner, the Gray bus's slack, area, cells, unknown output bits in reset |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
 Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 70 to 110 s, the five corners run side by side, and `bash .ci/run` in a clean clone (tables, sizing, tests and both sign-off configurations with their four and one planted faults, the logic bench included) took 13 min 50 s, with the same values.csv as the work tree's run.
@@ -160,7 +162,7 @@ Each bench runs all its points in one ngspice session, with alter and a loop, so
 - The bias block has a kick capacitor on vbn, because the 200 uA branch alone needs 4.3 ns to bring up the tail.
 - The tune bench corrects the varactor gates' charge per tuning point.
 - The varactor feeds are twelve segments each.
-- The core is drawn. The fixed plates are 7.4 um (0.23 pF) to re-centre the bands on the extraction, and vtune has an 18 pF bypass inside the core.
+- The core is drawn, and vtune has an 18 pF bypass inside the core. The fixed plates were first cut to re-centre the bands on the extraction, and their present size is in the entry on the plate overlap below.
 - The model takes the tank's loss from an .ac run of the whole VCO rather than from the sizing's loss equations, so it carries the losses that the transistors carry.
 - The pair's end dummies sit wholly on tail, and the stress figure covers every terminal pair of every core transistor, read from the core's schematic.
 - The band switch's gate has a 0.89 pF MIM decoupling to vss, because the switch's own gate capacitance carried its ends' common-mode swing onto gsw and put 2.01 V across the band inverter.
@@ -183,7 +185,7 @@ band_search (logic/band_search/, synthesizable SystemVerilog for sky130_fd_sc_hd
 | band | output | 1 | Drives the band pin. It holds its value outside a search. |
 | busy | output | 1 | High from the cycle after start until done. |
 | done | output | 1 | One-cycle pulse at the end of a search. |
-| error | output | 1 | Set with done, and held until the next start, when the target is outside 1125 to 1325, a count is outside 1000 to 1500 (2.0 to 3.0 GHz), the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| error | output | 1 | Set with done, and held until the next start, when the target is outside 1125 to 1325, a count is outside 1000 to 1500 (2.0 to 3.0 GHz), the high count minus the low count is outside 105 to 150, fdiv paused for two clk cycles (62.5 ns) or more during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
 | count_low, count_high | output | 12 | The counts of the last measuring search, held until the next one. |
 
 W (512) and the settle time SETTLE (64 cycles) are parameters, and every count limit scales with W (141 to 165 for the target at W = 64). The decision's error budget below holds for W of 256 or more. W = 64 (16 MHz a count) serves only the whole-circuit run, whose two targets (2.26 and 2.64 GHz) lie at least 68 MHz from the threshold on the tune bench's points (ss_hot and ss_cold). Held counts are valid only after a measuring search whose counts passed every check.
@@ -194,11 +196,15 @@ W (512) and the settle time SETTLE (64 cycles) are parameters, and every count l
 
 **Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 24 MHz: one to two counts of resolution and synchronizer slip (6 MHz), the varactor gate offset after a band change that the search does not wait out (6.6 MHz), and the drift of a band edge over the temperature range after the measurement (11 MHz). The band step at 1.0 V measures 123 to 134 counts (search bench), inside the 105 to 150 check.
 
-**Clock domains.** A free-running 12-bit Gray counter (gray_counter) counts fdiv in its own domain, with an asynchronous reset whose release is synchronized to fdiv (reset_sync), so the counter stays still while fdiv is absent. Two flip-flops bring the Gray value into clk every cycle (gray_sync), where it is converted to binary. Each count is the difference of the samples at the window's opening and closing, so a stopped or missing fdiv reads 0 and raises error, and nothing has to be cleared across the domains. A stall watch compares consecutive samples during each window: fdiv gives at least two edges a clk cycle, so two equal samples mean a gap, and the search ends in error. A gap longer than two clk cycles (62.5 ns) is therefore always caught, and a shorter one shortens a count by at most about five counts. The Gray bits must reach the first synchronizer stage within one fdiv period of each other. A clock-group or false-path constraint would remove those paths from timing, so the SDC must bound them with set_max_delay instead and declare only the other paths between the clocks asynchronous, with clk at 31.25 ns and fdiv at 11 ns (the VCO at 2.9 GHz).
+**Clock domains.** A free-running 12-bit Gray counter (gray_counter) counts fdiv in its own domain, with an asynchronous reset whose release is synchronized to fdiv (reset_sync), so the counter stays still while fdiv is absent. Two flip-flops bring the Gray value into clk every cycle (gray_sync), where it is converted to binary. Each count is the difference of the samples at the window's opening and closing, so a stopped or missing fdiv reads 0 and raises error, and nothing has to be cleared across the domains. A stall watch compares consecutive samples during each window: fdiv gives at least two edges a clk cycle, so two equal samples mean a gap, and the search ends in error. A gap of two clk cycles (62.5 ns) or more is therefore always caught. Each count is the closing sample minus the opening sample, and the watch compares consecutive samples over exactly the counted span. fdiv gives at most three edges a clk cycle at 90 MHz, and each watched cycle must keep one, so a shorter gap across two watched cycles takes at most 4 counts, and a stop for good in the last watched cycle of the high window, or a gap reaching into the first, at most 2. A stop after the closing sample changes nothing. Such a search ends with a normal choice. The threshold (1 - a) fL + a fH then falls by at most 4 x 2 MHz x (1 - a) = 5.7 MHz for counts lost from the low window, 2.3 MHz from the high window, and 1.2 MHz for a stop at the high window's end, outside the error budget of the decision margin above but well inside the 47.8 MHz margin less that budget. The Gray bits must reach the first synchronizer stage within one fdiv period of each other. A clock-group or false-path constraint would remove those paths from timing, so the SDC must bound them with set_max_delay instead and declare only the other paths between the clocks asynchronous, with clk at 31.25 ns and fdiv at 11 ns (the VCO at 2.9 GHz).
 
 **Verification.** The search bench (`make search`, and a command bench with no corners in signoff/devtank.toml) runs the model at all five corners through the sign-off's netlists, writes each band's tuning curve at 10 mV steps into its run folder, and runs a self-checking testbench (benches/search/) in Icarus. A VCO stand-in drives fdiv at the curve's frequency at 1.0 V for the band that the logic drives, with a seeded random start phase and the varactor gate offset after each band change (6.6 MHz decaying with 20 us, run once with each sign). The testbench first checks its stand-in (the counts must be within one count of f W / 1024), then sweeps the target from 2.25 to 2.65 GHz in 2 MHz steps at each corner, in measuring searches and in selections from held counts. A choice fails when the target lies within 20 MHz of the chosen band's edge at 0.4 or 1.6 V while the other band holds it with more margin. It also runs a start while busy, a reset during a search, targets out of range on both sides, fdiv missing from reset, fdiv stopped after a good search, fdiv stopping in the last 2 us of each window and a selection before any measurement, each with its expected outputs. The reset test holds reset with fdiv stopped and with fdiv running, from time zero with every flip-flop unknown, and counts the output bits that are x or z during reset and for 24 cycles after it. The bench prints failures, checks, reset_unknown, the margin and the centred weight at each corner. The planted logic fault (tests/faults/target_bottom_refused.patch) compares the lower target limit with > instead of >=, so a 2.25 GHz target is refused, and search_failures catches it.
 
-The whole circuit with band_search acting in d_cosim and the OpenROAD flow are not built yet, and signoff/pending lists them.
+The design's own row search_margin holds the bench's least margin over the five corners' curves at 24 MHz or more, so a weight that leaves less than the error budget inside a band fails even where no choice of the sweep goes wrong.
+
+**Whole circuit.** The cosim bench runs band_search on the transistors at every corner. The logic is the RTL itself, compiled by Icarus with W = 64 and SETTLE = 4 through a wrapper with one input and one output vector (logic/cosim/), and d_cosim (simulation="ivlng") runs it inside the ngspice run of the whole VCO. fdiv comes from a divide-by-32 of the difference of outp and outn, because the buffered common mode moves from 0.78 to 1.29 V over the corners, and band reaches its pin through a dac_bridge with a 100 ps edge and the 1 kOhm source. Every bridge has its delay and edge set, because XSPICE's default is 1 ns. The bench fails a wrong band after either search, an error, a missing done, or a count more than one away from the run's own count over the same window, which comes from the edges of outp - outn between the clk edges that open and close it, so that the time step's bias cancels. The measuring search takes 137 cycles at W = 64 and the run 4.53 us, about 6 minutes a corner on one thread.
+
+**Flow.** logic/flow/ holds the flow's configuration, its SDC and the script that drives the stock flow (flow.py). The flow repairs timing at the slow and fast Liberty corners, which the kit's sky130hd platform does not define, so the configuration names the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. The SDC bounds the Gray bus to the first synchronizer stage with set_max_delay of 11 ns without clock latency and declares every other path between the clocks false, with a derate of 0.95 on early and 1.05 on late paths. The flow's own repair after the clock tree is replaced by one that reads the SDC again with propagated clocks, and tie cells are placed with a site of padding on each side, because conb_1 breaks the kit's npc.2 rule beside some neighbours. After the flow the script times the routed design at each Liberty corner alone and runs the reset test on the final netlist. The flow's own LVS step is not used, because it fails as installed. The flow takes about 2.5 minutes on 2 cores.
 
 ## Notes for the band search
 

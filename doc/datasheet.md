@@ -29,9 +29,9 @@ You can run devtank from 1.71 to 1.89 V of supply and from -40 to 85 C, with vtu
 
 | Run | Command | Report time | Verdict |
 |---|---|---|---|
-| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 07:32 UTC | OPEN |
-| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 06:52 UTC | PASS |
-| model | `make datasheet` | 2026-12-25 07:35 UTC | none |
+| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 12:32 UTC | PASS |
+| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 12:33 UTC | PASS |
+| model | `make datasheet` | 2026-12-25 12:43 UTC | none |
 
 The report time is the modification time of build/signoff/NAME/report.json. The model run is the one that wrote this file.
 
@@ -57,11 +57,13 @@ The tune, startup, bias and spectrum benches simulate the whole VCO with vco_cor
 | Third harmonic of the tank voltage (stretch) (`third_harmonic`) | at most -25 | dBc | -33.69 (tt) | -33.69 | -33.69 | whole VCO, extracted core | devtank | met |
 | Band search around the model at all five corners' tuning curves: wrong choices and wrong outputs in the bench's cases (`search_failures`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus around the model's curves | devtank | met |
 | Band search output bits unknown or floating during and after reset in Icarus (`search_reset_unknown`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus | devtank | met |
-| Band search acting on the whole circuit in ngspice: wrong band or count (`search_transistors`) | at most 0 |  | not measured |  |  |  | devtank | pending: not built: the whole-circuit deck cosim, with band_search in d_cosim on the transistors at every corner, is not written yet |
-| Routing and antenna violations of the band search after the OpenROAD flow (`flow_violations`) | at most 0 |  | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
-| Worst setup or hold slack of the band search at the slow Liberty corner with a 5% derate (`slack_slow`) | at least 0 | ns | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
-| Worst setup or hold slack of the band search at the fast Liberty corner with a 5% derate (`slack_fast`) | at least 0 | ns | not measured |  |  |  | devtank | pending: not built: the OpenROAD flow bench of band_search is not written yet |
-| Frequency 50 ns after a band change against the settled point, 1.0 V (`band_change_settling`) | at most 1 | % | 0.3739 (ss_cold) | 0.001228 | 0.3739 | whole VCO, extracted core | devtank | met |
+| Band search acting on the whole circuit in ngspice: wrong band or count (`search_transistors`) | at most 0 |  | 0 (tt) | 0 | 0 | whole VCO, extracted core, RTL in d_cosim | devtank | met |
+| Routing and antenna violations of the band search after the OpenROAD flow (`flow_violations`) | at most 0 |  | 0 (tt) | 0 | 0 | stock OpenROAD flow | devtank | met |
+| Worst setup or hold slack of the band search at the slow Liberty corner with a 5% derate (`slack_slow`) | at least 0 | ns | 0.336 (tt) | 0.336 | 0.336 | stock OpenROAD flow, slow Liberty | devtank | met |
+| Worst setup or hold slack of the band search at the fast Liberty corner with a 5% derate (`slack_fast`) | at least 0 | ns | 0.177 (tt) | 0.177 | 0.177 | stock OpenROAD flow, fast Liberty | devtank | met |
+| Frequency 50 ns after a band change against the settled point, 1.0 V, the worse of low to high and high to low (`band_change_settling`) | at most 1 | % | 0.5343 (ss_cold) | 0.1871 | 0.5343 | whole VCO, extracted core | devtank | met |
+| Least distance of the band search's threshold inside both bands on the model's tuning curves, five corners (`search_margin`) | at least 24 | MHz | 47.79 (tt) | 47.79 | 47.79 | logic bench, model's curves | devtank | met |
+| Band search output bits unknown or floating during and after reset in Icarus, on the flow's netlist (`flow_reset_unknown`) | at most 0 |  | 0 (tt) | 0 | 0 | flow netlist in Icarus | devtank | met |
 | Varactor gate mean against vvar over the last 10 ns of each tuning point (`gate_settling`) | at most 3 | mV | 1.486 (ss_cold) | 0.6226 | 1.486 | whole VCO, extracted core | devtank | met |
 | Ripple on the tuning pin behind the 1 kOhm source, peak to peak over the last 10 ns of each tuning point (`vtune_ripple`) | at most 10 | mV | 9.508 (ff_cold) | 5.492 | 9.508 | whole VCO, extracted core | devtank | met |
 | Tail current in the low band, within 5% of its 2.6 mA design value (`tail_current_low`) | 2.47 to 2.73 | mA | 2.525 (ss_cold) | 2.525 | 2.667 | whole VCO, extracted core | devtank | met |
@@ -70,6 +72,10 @@ The tune, startup, bias and spectrum benches simulate the whole VCO with vco_cor
 | Tail current with en low (`tail_off`) | at most 1 | uA | 0.1699 (ss_cold) | 0.006001 | 0.1699 | whole VCO, extracted core | devtank | met |
 | Buffer current with en low (`buffer_off`) | at most 1 | uA | 0.007422 (ss_hot) | 0.004857 | 0.007422 | whole VCO, extracted core | devtank | met |
 | Highest frequency of the high band at 1.6 V tuning, extracted core with the inductor model, the bias block and the buffer as its load (`core_band_top`) | at least 2.65 | GHz | 2.671 (ss_hot) | 2.671 | 2.836 | extracted layout alone | vco_core | met |
+
+The phase-noise figure is the model's estimate, and it still leaves out the tail's low-frequency noise through the frequency pushing. The tail current sets the amplitude, and the amplitude moves the frequency by up to about 100 MHz/mA, so the tail current's flicker noise puts the phase noise near -88 dBc/Hz at 1 MHz, over the -110 dBc/Hz row (design review, finding 29, whose runs are outside the sign-off). The row's status and a sign-off pass do not cover that path until the model carries it.
+
+The pending list (signoff/pending) holds 1 entry with its reason: vtune_bypass_plates (tool: the sign-off refuses a project's own extraction that holds under half of Magic's capacitance, and with every MIM's double-counted plate overlap removed the core keeps 847 fF of 2380 fF, so the ten vtune bypass plates keep theirs (0.77 pF, 4% of the bypass); with them corrected too the tune bench reads 9.95 mV of vtune ripple at ff_cold against the 10 mV row (run outside CI, design notes)).
 
 ## Operation
 
@@ -104,11 +110,23 @@ When en rises, the tail reaches 90% of its current within 0.783 ns at tt and 0.9
 
 Driven from a 1 kOhm source, vtune ripples by at most 9.508 mV (ff_cold) peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is 509.9 MHz/V (ff_cold), against 600 MHz/V.
 
-After a change of the band pin, the frequency is within 0.3739% (ss_cold) of its settled value 50 ns after the band edge, against a 1% limit. A frequency search must therefore wait at least 50 ns after each band change. The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+After a change of the band pin, the frequency is within 0.5343% (ss_cold) of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). From high to low the switch passes its lossy half-on state while the extra tail leg's gate is still rising, so the tank dips further that way. A frequency search must therefore wait at least 50 ns after each band change.
+
+| Corner | Low to high, error at 50 ns (%) | Low to high, least tank (V) | High to low, error at 50 ns (%) | High to low, least tank (V) |
+|---|---|---|---|---|
+| tt | 0.105 | 0.767 | 0.338 | 0.621 |
+| ss_hot | 0.19 | 0.639 | 0.374 | 0.529 |
+| ss_cold | 0.374 | 0.657 | 0.534 | 0.522 |
+| ff_hot | 0.0536 | 0.87 | 0.187 | 0.757 |
+| ff_cold | 0.00123 | 0.89 | 0.254 | 0.727 |
+
+The tank's least amplitude through a change is 0.522 V (ss_cold, high to low), above the 0.5 V that the tank amplitude row sets for the settled tank.
+
+The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
 
 ## Band search
 
-band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + 0.2891 (fH - fL), with the weight 37/128. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
+band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the band for the synthesizer. A measuring search counts fdiv, the VCO divided by 32, over a window of 512 cycles of the 32 MHz reference (16 us, 2 MHz a count) in the low band and then in the high band, with vtune at 1.0 V, and waits 64 cycles (2 us) after each band change before it opens a window. It takes about 36 us, keeps both counts and selects the low band when target <= fL + 0.2891 (fH - fL), with the weight 37/128 set in the RTL. A selection decides from the held counts on the second clk edge after start, so the synthesizer runs one measuring search after power-up and a selection for each channel.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -121,10 +139,12 @@ band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the ba
 | `band` | output | 1 | To the VCO's band pin. It holds its value outside a search. |
 | `busy` | output | 1 | High from the cycle after start until done. |
 | `done` | output | 1 | One-cycle pulse at the end of a search. |
-| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
+| `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused for two clk cycles (62.5 ns) or more during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
 | `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
 
 From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
+
+A shorter gap of fdiv, or a stop for good in the last three clk cycles of the high window, can end with a normal choice, because the synchronizer lags and consecutive samples still differ. fdiv gives at most three edges a clk cycle, and the stall watch needs one in every watched cycle, so such a gap takes at most 4 counts off a window, and such a stop at most 2 (the search bench's case 80 ns before the end read 2 counts fewer at tt). The threshold then falls by at most 5.7 MHz (4 counts of the low window) or 2.3 MHz (4 counts of the high window), inside the margin that the table below leaves beyond the error budget.
 
 The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 45431 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
 
@@ -136,7 +156,30 @@ The search bench (devtank run) builds the model at the five corners on the extra
 | ff_hot | 1206 | 1331 | 125 | 0.255 | 74.8 | 68.6 |
 | ff_cold | 1201 | 1324 | 123 | 0.257 | 90.2 | 83.6 |
 
-The whole circuit with the band search acting (row search_transistors) and the OpenROAD flow (rows flow_violations, slack_slow and slack_fast) are not built yet, and the pending list holds 4 rows of the devtank run.
+### On the transistors
+
+The cosim bench (devtank run) runs the whole VCO as the tune bench does (extracted core, bias, buffer, inductor, 150 fF on each output and 1 kOhm sources) with band_search compiled by Icarus and run inside ngspice through d_cosim, at W = 64 (16 MHz a count) and a 4-cycle settle. A divide-by-32 of outp - outn on the bench side stands in for the prescaler, and band reaches its pin with a 100 ps edge through 1 kOhm. A measuring search with a 2.26 GHz target (141), which only the low band holds, is followed by a selection with a 2.64 GHz target (165), which only the high band holds. A corner fails when band is wrong after either search, error is set, done is missing, or a count differs by more than one from the run's own count over the same window (the edges of outp - outn between the clk edges that open and close it, divided by 32).
+
+| Corner | Band after measuring | Band after selection | Low count | Low count minus run | High count | High count minus run | Failures |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 145 | -0.31 | 160 | -0.53 | 0 |
+| ss_hot | 0 | 1 | 140 | -0.34 | 157 | +0.47 | 0 |
+| ss_cold | 0 | 1 | 140 | -0.22 | 156 | +0.22 | 0 |
+| ff_hot | 0 | 1 | 150 | -0.47 | 165 | +0.16 | 0 |
+| ff_cold | 0 | 1 | 150 | -0.28 | 164 | -0.44 | 0 |
+
+The measuring search took 137 clk cycles from the start edge to done at W = 64 and SETTLE = 4, which is 2 (W + SETTLE) + 1. At the default W = 512 and SETTLE = 64 that is 1153 cycles, 36.0 us at 32 MHz. A selection took 1 cycle (31.2 ns).
+
+### Place and route
+
+The flow bench (devtank run) takes band_search with its default parameters through the kit's stock OpenROAD flow (platform sky130hd), which repairs timing at the slow (sky130_fd_sc_hd__ss_100C_1v60) and the fast (sky130_fd_sc_hd__ff_n40C_1v95) Liberty corner. The constraints set clk to 31.25 ns and fdiv to 11 ns (the VCO at 2.9 GHz), a derate of 0.95 on early and 1.05 on late paths, and input and output delays on clk. The Gray bus from the counter to the synchronizer's first stage is bounded to one fdiv period, and every other path between the clocks is false. After the flow, the routed design is timed with its parasitics at each Liberty corner alone.
+
+| Liberty corner | Setup slack (ns) | Hold slack (ns) | Gray bus slack (ns) |
+|---|---|---|---|
+| slow | 5.1 | 0.336 | 9.81 |
+| fast | 9.23 | 0.177 | 10.6 |
+
+The block takes 8572 um2 of standard cells (790 cells without fill and tap cells). Detailed routing leaves 0 violations and the antenna check 0 nets, 0 violations in all. The reset test of the logic bench, run in Icarus on the flow's final netlist with the kit's cell models, found 0 unknown output bits. The flow took 2 minutes on 2 cores.
 
 ## Enable low and open reference
 
@@ -171,7 +214,7 @@ Every figure in this section is a model figure. The model run of this file made 
 | ff_cold | low | 2.184 to 2.563 | 447 | 436 | 393 | 1.28 to 1.67 | 3.93 to 5.17 | 9.3 to 10.3 | 7.69 to 9.27 | -118.6 at 0.8 V |
 | ff_cold | high | 2.367 to 2.868 | 579 | 566 | 510 | 1.28 to 1.76 | 4.28 to 6.01 | 10.1 to 11.5 | 8.09 to 10.2 | -117.5 at 0.8 V |
 
-Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most 2.4% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is -117.5 dBc/Hz (ff_cold, high band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
+Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most 2.4% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is -117.5 dBc/Hz (ff_cold, high band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the tail's low-frequency noise through the frequency pushing, near -88 dBc/Hz at 1 MHz and the largest term (see Specification), the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
 
 ![model Kvco and amplitude](plots/kvco_amplitude.png)
 

@@ -122,3 +122,7 @@ Three lines of the new decks failed on their first run. ngspice does not evaluat
 ## A charged common source did not lower the model's largest error
 
 The model reads the amplitude 4 to 10% low at 0.4 V tuning, and a 1 pF capacitor added on the tail node raised the transistors' amplitude there by 7% (low band) and 6% (high band) at tt (model bench's transient deck with the capacitor added, outside CI). A version of the model with that term was built and run at three corners: a second pair deck held the common source as well and swept it (0.2 to 1.4 V), an .ac run gave the tail node's capacitance (0.26 pF at twice the carrier), and the averaging integrated the common source's charge over the cycle. It brought the 0.4 and 1.6 V points to within 3.7% (tt: -0.1% and +0.3% at 0.4 V) but put the 1.0 V points 7 to 10% high, where the quasi-static model is within 6%, so the largest error rose at tt (9.0% against 7.6%) and ff_hot (9.7% against 6.1%) and fell only at ss_cold (7.9% against 10.3%). The remaining error at 1.0 V, where the varactor's C-V is steepest, points at a varactor term that first-order averaging takes only through the effective capacitance. With the planted tail-diode fault the held-source sweep also needed gmin stepping at every point and did not finish within five minutes. The model therefore keeps the quasi-static pair, and the row is met with it.
+
+## The sizing's stress ceiling read as a failure
+
+make size printed "ceiling 1.7 V: FAILS" for the committed high band (1.754 V predicted at 2.2 mA), and CI printed that line although no row failed. The ceiling is the sizing's proxy for device stress, the tank's peak swing on the pair's drain, and it runs high against the transistors, which put the pair at 1.84 V at most against the 2.0 V row (tune bench). The tail stays at 2.2 mA, the value that the tail current rows are set around, because the transistors meet the stress row with 0.16 V to spare. The line now calls the ceiling a proxy for device_stress and prints the tune bench's largest pair stress from the last sign-off run beside it, and CI runs make size after the sign-off so that the figure is there.
