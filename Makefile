@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/vco_core.gds
 MERGED := build/layout/vco_core_merged.spice
 
-.PHONY: all tables size sim test signoff check layout extract model datasheet search cosim clean
+.PHONY: all tables size sim test signoff check layout extract model datasheet search cosim nqs clean
 
 all: tables size
 
@@ -80,6 +80,11 @@ datasheet: $(TABLES)
 
 search: $(MERGED) | $(VENV)/done
 	$(PY) -m devtank.search --folder build/search
+
+# The study's log feeds the datasheet's section on the varactor's channel loss
+nqs: $(MERGED) $(TABLES) | $(VENV)/done
+	mkdir -p build/nqs
+	bash -o pipefail -c '$(PY) -m devtank.nqs | tee build/nqs/study.log'
 
 clean:
 	rm -rf build spec

@@ -133,8 +133,10 @@ while run < 29
   let core_main = v(xdut.xcore.main)
   let core_extra = v(xdut.xcore.extra)
   let core_extra_gate = v(xdut.xcore.extra_gate)
+  let core_main_source = v(xdut.xcore.main_source)
+  let core_extra_source = v(xdut.xcore.extra_source)
 
-  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar core_tp core_tn core_vtune core_band core_vmid core_vbn core_vbc core_vdd core_gp core_gn core_tail core_sp core_sn core_gsw core_feed core_main core_extra core_extra_gate
+  write tune.raw time tp tn outp outn vtune band en idd gp gn vvar core_tp core_tn core_vtune core_band core_vmid core_vbn core_vbc core_vdd core_gp core_gn core_tail core_sp core_sn core_gsw core_feed core_main core_extra core_extra_gate core_main_source core_extra_source
   destroy
   let run = run + 1
 end

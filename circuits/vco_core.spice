@@ -13,6 +13,6 @@ xpair tp tn tail vss xcpair
 xvar tp tn gp gn vtune vvar vss varactor
 xswitch tp tn sp sn gsw feed band vmid vdd vss band_switch
 xfixed tp tn vss tank_cap
-xtail tail main extra extra_gate band vbn vbc vss tail
+xtail tail main main_source extra extra_source extra_gate band gsw vbn vbc vss tail
 
 .ends vco_core

@@ -39,7 +39,19 @@ SOURCES = {"vco_core": "extracted layout alone", "model.amp_error_pct": "model a
            "flow.slack_fast_ns": "stock OpenROAD flow, fast Liberty", "flow.reset_unknown": "flow netlist in Icarus"}
 SEARCH_NAMES = ("failures", "checks", "reset_unknown", "margin_min_mhz", "a_mid_min", "a_mid_max", "a_used",
                 *(f"{kind}_{corner}{unit}" for corner in CORNERS for kind, unit in (("margin", "_mhz"), ("a_mid", ""))))
+NQS_CORNERS = ("tt", "ff_cold")
+NQS_TUNES = (0.4, 0.7, 0.8, 0.9, 1.6)
+NQS_NAMES = tuple(f"{corner}_{word}_v{round(vtune * 100):03d}_{mode}_{name}" for corner in NQS_CORNERS
+                  for word in ("low", "high") for vtune in NQS_TUNES for mode, names in
+                  (("nqs", ("amp_qs_v", "amp_v", "amp_change_pct", "f_change_mhz")), ("split", ("amp_change_pct",)))
+                  for name in names) + tuple(
+    f"{corner}_{length}_{name}" for corner in NQS_CORNERS for length in ("l050", "l025")
+    for name in ("width_um", "q_0v8", "low_range_trimmed_change_pct", "high_range_trimmed_change_pct"))
 BAND_CHANGE_NAMES = ("band_change_up_pct", "band_change_down_pct", "band_change_up_amp_v", "band_change_down_amp_v")
+NOISE_NAMES = ("pn_1mhz_dbc", "pn_worst_band", "pn_worst_vtune_v", "pn_worst_tank_dbc", "pn_worst_gate_dbc",
+               "pn_worst_push_dbc", "pn_worst_kpush_mhz_ma", "kpush_max_mhz_ma", "kpush_model_max_mhz_ma",
+               "tail_noise_low_1mhz_pa", "tail_noise_high_1mhz_pa")
+TAIL_SOURCES = re.compile(r"^tail current noise, high band, at 1 MHz: \d+ pA/rtHz, largest sources:\n((?:  .*\n)+)", re.M)
 COSIM_NAMES = ("failures", "measure_band", "measure_error", "select_band", "select_error", "count_low", "count_high",
                "count_low_difference", "count_high_difference", "measure_cycles", "select_cycles")
 FLOW_NAMES = ("violations", "routing_violations", "antenna_nets", "slack_slow_ns", "slack_fast_ns", "setup_slow_ns",
@@ -190,6 +202,15 @@ def read_pending(text, name):
     return found
 
 
+def nqs_study():
+    """Figures of the last make nqs, by name."""
+    path = ROOT / "build" / "nqs" / "study.log"
+    if not path.is_file():
+        raise DatasheetError(f"{relative(path)} is missing; run make nqs")
+    found = read_printed(path.read_text(errors="replace"), relative(path), NQS_NAMES)
+    return found, datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+
+
 def tune_table(corner):
     folder = RUNS / "devtank" / "spec" / "tune" / corner
     for path in sorted(folder.glob("*.log")):
@@ -210,10 +231,16 @@ def gather():
     found = {name: configuration(name) for name in CONFIGURATIONS}
     spec = RUNS / "devtank" / "spec"
     names = [f"{kind}_{model.label(band, vtune)}_{unit}" for band, vtune in COMPARED for kind, unit in BENCH_KINDS]
+    names += list(NOISE_NAMES)
     for bench, log, wanted in (("model", "command.log", names), ("bias", "run.log", BIAS_NAMES)):
         paths = {corner: spec / bench / corner / log for corner in CORNERS}
         found[bench] = {corner: read_printed(need(path), relative(path), wanted) for corner, path in paths.items()}
     found["tune"] = {corner: tune_table(corner) for corner in CORNERS}
+    path = spec / "model" / "tt" / "command.log"
+    sources = TAIL_SOURCES.search(need(path))
+    if not sources:
+        raise DatasheetError(f"{relative(path)}: no breakdown of the tail current noise in the high band")
+    found["tail_sources"] = [line.split(None, 3) for line in sources.group(1).splitlines()]
     paths = {corner: spec / "tune" / corner / "post.log" for corner in CORNERS}
     found["band_change"] = {corner: read_printed(need(path), relative(path), BAND_CHANGE_NAMES)
                             for corner, path in paths.items()}
@@ -229,6 +256,7 @@ def gather():
         raise DatasheetError(f"{relative(path)}: counts for {', '.join(sorted(counts)) or 'no corner'}, "
                              f"expected {', '.join(CORNERS)}")
     found["search_counts"] = counts
+    found["nqs"], found["nqs_time"] = nqs_study()
     path = spec / "startup" / "tt" / "startup.raw"
     try:
         plot = raw.read(require(path))[0]
@@ -394,18 +422,22 @@ def limit_text(spec):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def ports():
+def ports(bias):
     match = re.search(r"^\.subckt devtank_vco (.*)$", need(ROOT / "circuits" / "devtank_vco.spice"), re.M)
     if not match or tuple(match.group(1).split()) != PORTS:
         raise DatasheetError(f"circuits/devtank_vco.spice: the pins of devtank_vco are not {' '.join(PORTS)}")
     functions = {
         "vdd": ("supply", "Positive supply. The inductor centre tap is tied to vdd inside the IP."),
         "vss": ("supply", "Ground and substrate."),
-        "en": ("input", "1.8 V CMOS. High enables the tail and the buffer."),
+        "en": ("input", "1.8 V CMOS. High enables the tail and the buffer. While en is low the bias mirror, the "
+                        "filtered vbn, vvar and vmid stay on, and the supply draws "
+                        f"{span([bias[corner]['off_supply_ua'] / 1e3 for corner in CORNERS], 3)} mA over the corners "
+                        f"({fmt(bias['tt']['off_supply_ua'] / 1e3, 3)} mA at tt, bias bench)."),
         "band": ("input", "1.8 V CMOS. Low selects the low band, high the high band."),
         "vtune": ("input", "Tuning voltage from the loop filter. An 18 pF MIM bypass (ten 30 um plates) ties it "
                            "to vss inside the core."),
-        "iref": ("input", "Reference current of 20 uA, sunk by the bias block."),
+        "iref": ("input", "Reference current of 20 uA, sunk by the bias block. Turn it on with en low for at least 10 us "
+                          "before en rises, so that the tail's bias filter settles while it is bypassed."),
         "outp": ("output", "Buffered clock to the divider. It drives 150 fF, the divider input included."),
         "outn": ("output", "Complement of outp, with the same load.")}
     return table(["Port", "Direction", "Function"], [[f"`{pin}`", *functions[pin]] for pin in PORTS])
@@ -508,6 +540,37 @@ def document(found, records, noise, loss, made):
         count_low, count_high = found["search_counts"][corner]
         decision.append([corner, count_low, count_high, count_high - count_low, f"{search[f'a_mid_{corner}']:.3f}",
                          f"{search[f'margin_{corner}_mhz']:.1f}", f"{transistors:.1f}"])
+    noise_rows = [[corner, f"{BAND_WORDS[int(bench[corner]['pn_worst_band'])]}, {bench[corner]['pn_worst_vtune_v']:.1f} V",
+                   f"{bench[corner]['pn_1mhz_dbc']:.1f}", f"{bench[corner]['pn_worst_tank_dbc']:.1f}",
+                   f"{bench[corner]['pn_worst_gate_dbc']:.1f}", f"{bench[corner]['pn_worst_push_dbc']:.1f}",
+                   f"{abs(bench[corner]['pn_worst_kpush_mhz_ma']):.1f}", f"{abs(bench[corner]['kpush_max_mhz_ma']):.1f}",
+                   f"{abs(bench[corner]['kpush_model_max_mhz_ma']):.1f}", f"{bench[corner]['tail_noise_low_1mhz_pa']:.1f}",
+                   f"{bench[corner]['tail_noise_high_1mhz_pa']:.1f}"] for corner in CORNERS]
+    source_rows = [[f"`{name}`", value, share, label] for name, value, _, share, label in
+                   ([entry[0], entry[1], entry[2], entry[3].split(None, 1)[0],
+                     entry[3].split(None, 1)[1] if len(entry[3].split(None, 1)) > 1 else ""]
+                    for entry in found["tail_sources"])]
+    nqs = found["nqs"]
+    nqs_rows = []
+    for corner in NQS_CORNERS:
+        for word in ("low", "high"):
+            for vtune in NQS_TUNES:
+                key = f"{corner}_{word}_v{round(vtune * 100):03d}"
+                nqs_rows.append([corner, word, f"{vtune:.1f}", f"{nqs[key + '_nqs_amp_qs_v']:.3f}",
+                                 f"{nqs[key + '_nqs_amp_v']:.3f}", f"{nqs[key + '_nqs_amp_change_pct']:+.1f}",
+                                 f"{nqs[key + '_split_amp_change_pct']:+.1f}", f"{nqs[key + '_nqs_f_change_mhz']:+.0f}"])
+    nqs_kvco = {(corner, word): max(nqs[f"{corner}_{word}_v{low}_v{high}_kvco_nqs_mhz_v"]
+                                    for low, high in (("070", "080"), ("080", "090")))
+                for corner in NQS_CORNERS for word in ("low", "high")}
+    nqs_plain = {(corner, word): max(nqs[f"{corner}_{word}_v{low}_v{high}_kvco_qs_mhz_v"]
+                                     for low, high in (("070", "080"), ("080", "090")))
+                 for corner in NQS_CORNERS for word in ("low", "high")}
+    mid = [nqs[f"{corner}_{word}_v{tune}_nqs_amp_change_pct"] for corner in NQS_CORNERS for word in ("low", "high")
+           for tune in ("070", "080", "090")]
+    split_mid = [nqs[f"{corner}_{word}_v{tune}_split_amp_change_pct"] for corner in NQS_CORNERS
+                 for word in ("low", "high") for tune in ("070", "080", "090")]
+    tops = [nqs[f"{corner}_{word}_v160_nqs_f_change_mhz"] for corner in NQS_CORNERS for word in ("low", "high")]
+    shrink = [nqs[f"{corner}_l025_{word}_range_trimmed_change_pct"] for corner in NQS_CORNERS for word in ("low", "high")]
     cosim = found["cosim"]
     cosim_rows = [[corner, f"{cosim[corner]['measure_band']:.0f}", f"{cosim[corner]['select_band']:.0f}",
                    f"{cosim[corner]['count_low']:.0f}", f"{cosim[corner]['count_low_difference']:+.2f}",
@@ -542,7 +605,7 @@ Only the core (pair, varactors, band switch, fixed capacitance and tail) is draw
 
 ## Ports
 
-{ports()}
+{ports(bias)}
 ## Operating range
 
 You can run devtank from {min(vdd):g} to {max(vdd):g} V of supply and from {min(temp):g} to {max(temp):g} C, with vtune from {model.TUNING[0]:g} to {model.TUNING[-1]:g} V and 20 uA into iref. The sign-off corners are {corner_text}.
@@ -562,9 +625,14 @@ The report time is the modification time of build/signoff/NAME/report.json. The 
 The tune, startup, bias and spectrum benches simulate the whole VCO with vco_core taken from its extraction (build/layout/vco_core_merged.spice) and with the bias block, the buffer and the inductor as schematics. The source column calls this "whole VCO, extracted core". The model_amplitude row compares the model with a transient of that same circuit, and the phase noise is a model estimate from .noise device noise. The vco_core run simulates the extracted layout alone, from Magic's own netlist, which counts each MIM's plate overlap a second time beside the device. Its core bench therefore reads the top of the high band 27.3 MHz lower than the same bench on the corrected netlist at ss_hot (2.6707 against 2.6980 GHz, design notes), so its row core_band_top is conservative. The devtank benches take the corrected netlist, in which only the vtune bypass keeps that overlap (pending row vtune_bypass_plates). The sign-off's table reads "met on the schematic" for the devtank rows, but the core in those benches is the extraction, so the sources are given here instead. Stretch rows are goals beyond the specification.
 
 {table(["Row", "Limit", "Unit", "Worst (corner)", "Least", "Greatest", "Source", "Run", "Status"], rows)}
-The phase-noise figure is the model's estimate, and it still leaves out the tail's low-frequency noise through the frequency pushing. The tail current sets the amplitude, and the amplitude moves the frequency by up to about 100 MHz/mA, so the tail current's flicker noise puts the phase noise near -88 dBc/Hz at 1 MHz, over the -110 dBc/Hz row (design review, finding 29, whose runs are outside the sign-off). The row's status and a sign-off pass do not cover that path until the model carries it.
+The phase-noise figure is the model's estimate at 1 MHz, the sum of three terms at each of the 26 tuning points: Leeson's tank noise, the frequency modulation by the varactor gates' bias noise, and the frequency pushing by the tail current's noise, (Kpush in)^2 / (2 fm^2). Kpush comes from the whole VCO at each point with the tail current alone stepped by 1% each way (model bench, push deck), and in from .noise at the operating point with the tail current as the output. The table gives the terms at each corner's worst point, the largest Kpush of the transistors and of the model's own equations, and the tail current's noise at 1 MHz in each band (devtank run, model bench). The model's equations read Kpush about a quarter low, because they carry only the varactor's large-signal capacitance, so the estimate takes the transistors' figure.
 
-The pending list (signoff/pending) holds {len(pending_parts)} {'entry' if len(pending_parts) == 1 else 'entries'} with {'its' if len(pending_parts) == 1 else 'their'} reason: {'; '.join(pending_parts) if pending_parts else 'none'}.
+{table(["Corner", "Worst point", "Total (dBc/Hz)", "Tank", "Gate feed", "Pushing", "Kpush there (MHz/mA)", "Kpush, largest (MHz/mA)", "Kpush, model's equations, largest (MHz/mA)", "Tail noise, low band (pA/rtHz)", "Tail noise, high band (pA/rtHz)"], noise_rows)}
+The largest sources of the tail current's noise at 1 MHz at tt in the high band are below (model bench, .noise at the operating point). The legs' own flicker noise leads, because the filter on vbn takes the mirror's noise down about 200 times at 1 MHz and the degeneration divides every gate-borne term by about 2.3.
+
+{table(["Instance", "Noise (pA/rtHz)", "Share of the power", "Device"], source_rows)}
+
+The pending list (signoff/pending) holds {len(pending_parts)} {'entry' if len(pending_parts) == 1 else 'entries'} with {'its reason' if len(pending_parts) == 1 else 'their reasons'}: {'; '.join(pending_parts) if pending_parts else 'none'}.
 
 ## Operation
 
@@ -580,7 +648,7 @@ When en rises, the tail reaches 90% of its current within {fmt(values['tail_enab
 
 Driven from a 1 kOhm source, vtune ripples by at most {worst('vtune_ripple', 'mV')} peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is {worst('kvco', 'MHz/V')}, against 600 MHz/V.
 
-After a change of the band pin, the frequency is within {worst('band_change_settling', '%')} of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). From high to low the switch passes its lossy half-on state while the extra tail leg's gate is still rising, so the tank dips further that way. A frequency search must therefore wait at least 50 ns after each band change.\n\n{table(['Corner', 'Low to high, error at 50 ns (%)', 'Low to high, least tank (V)', 'High to low, error at 50 ns (%)', 'High to low, least tank (V)'], change_rows)}\nThe tank's least amplitude through a change is {dip[0]:.3f} V ({dip[1]}, {'low to high' if dip[2] == 'up' else 'high to low'}), above the 0.5 V that the tank amplitude row sets for the settled tank.\n\nThe varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
+After a change of the band pin, the frequency is within {worst('band_change_settling', '%')} of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). Each change passes the band switch through its lossy half-on state, so the tank dips briefly. A frequency search must therefore wait at least 50 ns after each band change.\n\n{table(['Corner', 'Low to high, error at 50 ns (%)', 'Low to high, least tank (V)', 'High to low, error at 50 ns (%)', 'High to low, least tank (V)'], change_rows)}\nThe tank's least amplitude through a change is {dip[0]:.3f} V ({dip[1]}, {'low to high' if dip[2] == 'up' else 'high to low'}), above the 0.5 V that the tank amplitude row sets for the settled tank.\n\nThe varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
 
 ## Band search
 
@@ -600,11 +668,11 @@ band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the ba
 | `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused for two clk cycles (62.5 ns) or more during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
 | `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
 
-From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
+From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. iref must also have been on with en low for at least 10 us before en rose, because the tail's bias filter is bypassed only while en is low. Otherwise allow 250 us after iref appears before a measuring start. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
 
 A shorter gap of fdiv, or a stop for good in the last three clk cycles of the high window, can end with a normal choice, because the synchronizer lags and consecutive samples still differ. fdiv gives at most three edges a clk cycle, and the stall watch needs one in every watched cycle, so such a gap takes at most 4 counts off a window, and such a stop at most 2 (the search bench's case 80 ns before the end read 2 counts fewer at tt). The threshold then falls by at most 5.7 MHz (4 counts of the low window) or 2.3 MHz (4 counts of the high window), inside the margin that the table below leaves beyond the error budget.
 
-The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made {fmt(search['checks'], 6)} checks with {fmt(search['failures'], 3)} failures, and the reset test found {fmt(search['reset_unknown'], 3)} unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
+The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made {fmt(search['checks'], 6)} checks with {fmt(search['failures'], 3)} failures, and the reset test found {fmt(search['reset_unknown'], 3)} unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 28 MHz (count resolution, the varactor gates' offset and the filtered vbn's step after a band change, and the drift of a band edge over temperature after the measurement), and the row search_margin holds the model's margin at 28 MHz or more.
 
 {table(["Corner", "Low count", "High count", "Step (counts)", "Centred weight", "Margin, model (MHz)", "Margin, transistors (MHz)"], decision)}
 ### On the transistors
@@ -626,16 +694,16 @@ The block takes {fmt(flow['area_um2'], 4)} um2 of standard cells ({flow['cells']
 The bias bench (whole VCO, extracted core, devtank run) gives the currents with en low, and with en high and the iref pin open. Only the tail and buffer currents with en low have limits, 1 uA each.
 
 {table(["Corner", "Supply, en low (uA)", "Tail, en low (uA)", "Buffer, en low (uA)", "Supply, en high and iref open (uA)"], off)}
-The supply current with en low is {fmt(bias['tt']['off_supply_ua'] / 1e3, 2)} mA at tt, and it is not leakage. The bias block keeps its branches on ({', '.join(f'{current} uA in the {name}' for name, current in MIRROR.items())}, {mirror} uA by design), with the tail branch steered to vss rather than stopped, and the vmid divider stays on. The enable edge then only steers current, so the tail reaches 90% within 3 ns, and vvar and vmid do not have to settle again. An operating-point run of the bias block alone at tt (ngspice, outside CI) gives 117 uA in the vmid divider and 20 uA in the reference, which the bench's iref source draws from vdd. With the iref pin open, behind the bench's 10 MOhm source resistor, the mirror runs at under 1% of its current, the tail and the buffer are nearly off, and the supply current falls to {fmt(bias['tt']['open_supply_ua'], 3)} uA at tt, nearly all of it the vmid divider. vvar then falls to about 1.0 V (same operating-point run), so after the reference returns the varactor gates need their 100 us to settle again.
+The supply current with en low is {fmt(bias['tt']['off_supply_ua'] / 1e3, 2)} mA at tt, and it is not leakage. The bias block keeps its branches on ({', '.join(f'{current} uA in the {name}' for name, current in MIRROR.items())}, {mirror} uA by design), with the tail branch still running into its diode, so that vbn stays biased behind its noise filter, and the vmid divider stays on. The enable edge then only switches the tail's cascode gates, so the tail reaches 90% within 3 ns, and vbn, vvar and vmid do not have to settle again. The vbn filter settles about 150 to 200 us after the reference current appears (schematic runs outside CI). An operating-point run of the bias block alone at tt (ngspice, outside CI) gives 117 uA in the vmid divider and 20 uA in the reference, which the bench's iref source draws from vdd. With the iref pin open, behind the bench's 10 MOhm source resistor, the mirror runs at under 1% of its current, the tail and the buffer are nearly off, and the supply current falls to {fmt(bias['tt']['open_supply_ua'], 3)} uA at tt, nearly all of it the vmid divider. vvar then falls to about 1.0 V (same operating-point run), so after the reference returns the varactor gates need their 100 us to settle again.
 
 ## Model records
 
-Every figure in this section is a model figure. The model run of this file made them from block simulations of the extracted core at each corner, except the spot checks, which come from the model bench of the devtank run. Three of them are tied to rows of the specification: the tune bench's Kvco at 0.1 V steps (at most 600 MHz/V, row kvco), the phase noise at 1 MHz (at most -110 dBc/Hz, stretch row phase_noise) and the spot checks' amplitude difference (at most 15% at tt, row model_amplitude). The others have no limit.
+Every figure in this section is a model figure, except that the phase noise takes Kpush from the whole VCO (push deck). The model run of this file made them from block simulations of the extracted core at each corner, except the spot checks, which come from the model bench of the devtank run. Three of them are tied to rows of the specification: the tune bench's Kvco at 0.1 V steps (at most 600 MHz/V, row kvco), the phase noise at 1 MHz (at most -110 dBc/Hz, stretch row phase_noise) and the spot checks' amplitude difference (at most 15% at tt, row model_amplitude). The others have no limit.
 
 ![model tuning curves](plots/tuning.png)
 
 {table(["Corner", "Band", "Frequency (GHz)", "Kvco peak, 10 mV (MHz/V)", "Kvco peak, 0.1 V (MHz/V)", "Tune bench Kvco, 0.1 V (MHz/V)", "Amplitude (V)", "Start-up margin", "Loaded Q", "Noise factor", "Phase noise at 1 MHz, worst (dBc/Hz)"], per_band)}
-Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most {(max(ratios) - 1) * 100:.1f}% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is {max(noisiest)[0]:.1f} dBc/Hz ({max(noisiest)[1]}, {BAND_WORDS[max(noisiest)[2]]} band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the tail's low-frequency noise through the frequency pushing, near -88 dBc/Hz at 1 MHz and the largest term (see Specification), the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
+Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most {(max(ratios) - 1) * 100:.1f}% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is {max(noisiest)[0]:.1f} dBc/Hz ({max(noisiest)[1]}, {BAND_WORDS[max(noisiest)[2]]} band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate adds the frequency pushing by the tail current's noise with the transistors' Kpush (see Specification). It leaves out the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
 
 ![model Kvco and amplitude](plots/kvco_amplitude.png)
 
@@ -649,7 +717,14 @@ The spot checks compare the model with the transistors of the whole VCO at the m
 The kit's nfet_01v8 model has rgatemod = 0 and trnqsmod = 0, so no simulation above shows the varactor's channel and gate resistance. devtank/tank.py estimates that loss as a parallel resistance across the tank, and the model carries it as an extra conductance beside the gate feeds, which it holds already. The figures below are model figures at tt from the model run of this file, and they have no limit.
 
 {table(["Band", "vtune (V)", "Varactor loss (kOhm)", "Amplitude without (V)", "Amplitude with (V)", "Change (%)", "Start-up margin without", "Start-up margin with"], loss_rows)}
-At 0.4 V the estimate lowers the amplitude by {min(drops[0.4]):.1f} to {max(drops[0.4]):.1f}%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to {span(resistances, 3)} kOhm and the amplitude falls by {min(drops[0.8]):.0f} to {max(drops[0.8]):.0f}%, close to half. {least} The peak Kvco at 10 mV steps rises {kvco_loss}. The estimate is likely to overstate the loss under a large swing, but this has not been checked, so it stays a risk for silicon.
+At 0.4 V the estimate lowers the amplitude by {min(drops[0.4]):.1f} to {max(drops[0.4]):.1f}%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to {span(resistances, 3)} kOhm and the amplitude falls by {min(drops[0.8]):.0f} to {max(drops[0.8]):.0f}%, close to half. {least} The peak Kvco at 10 mV steps rises {kvco_loss}. The estimate takes the channel's resistance at the mean gate bias and applies it to the whole swing, so it overstates the loss under a large swing, as the study below shows.
+
+### Non-quasi-static runs
+
+The study `make nqs` (devtank/nqs.py, outside the sign-off, last run {found['nqs_time'].strftime('%Y-%m-%d %H:%M UTC')}) reruns the tune bench's points at 0.4, 0.7, 0.8, 0.9 and 1.6 V in both bands at tt and ff_cold, on the whole VCO with the extracted core, with the two varactors' BSIM4 devices switched to trnqsmod = 1 by an alter in the study's deck. Each run reads the switch back from both devices. A second run cuts each varactor finger into three series devices of a third of its length, which puts the channel's distributed resistance into the quasi-static model, and compares them with the same three devices whose ends are all tied to vtune. The table gives the amplitude without and with the switch, and the frequency's rise with it. These figures have no limit.
+
+{table(["Corner", "Band", "vtune (V)", "Amplitude, quasi-static (V)", "Amplitude, trnqsmod = 1 (V)", "Change (%)", "Change, split channel (%)", "Frequency change (MHz)"], nqs_rows)}
+From 0.7 to 0.9 V, where the channel is weakly inverted, the non-quasi-static runs take {-max(mid):.0f} to {-min(mid):.0f}% off the tank amplitude, and the split channel {-max(split_mid):.0f} to {-min(split_mid):.0f}%, against the estimate's {min(drops[0.8]):.0f} to {max(drops[0.8]):.0f}% at 0.8 V above. The channel that lags the gate builds less capacitance toward high vtune, so the frequency rises by up to {max(tops):.0f} MHz at 1.6 V and Kvco between 0.1 V points near 0.8 V rises {', '.join(f"from {nqs_plain[key]:.0f} to {nqs_kvco[key]:.0f} MHz/V ({key[0]}, {key[1]} band)" for key in nqs_kvco)}, over the 600 MHz/V row in the high band. BSIM4's non-quasi-static model here is a single relaxation time with the kit's default coefficients, not fitted to measurements of this kit, and the three-device split is coarse, so the runs give the direction and size of the effect, not a silicon prediction. They leave out ss corners, phase noise and the start-up margin with the switch on. The risk for silicon is therefore a Kvco of up to {max(nqs_kvco.values()):.0f} MHz/V near 0.8 V and band tops up to {max(tops):.0f} MHz higher, which the band search's margin, taken from quasi-static curves, does not carry. The channel's time constant scales with the square of its length, and a varactor of L = 0.25 um (about {nqs['tt_l025_width_um']:.0f} um wide for the same capacitance swing) would raise its Q at 0.8 V from {nqs['tt_l050_q_0v8']:.1f} to {nqs['tt_l025_q_0v8']:.1f} (tt) and cut the loss in proportion, at a cost of {-max(shrink):.1f} to {-min(shrink):.1f}% of each band's range after the fixed capacitance is trimmed (design notes).
 """
 
 

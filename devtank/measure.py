@@ -217,6 +217,14 @@ class BandChange:
         return "up" if self.band == 1 else "down"
 
 
+def tuning_point(mean):
+    """The 0.1 V tuning point that a run's mean vtune belongs to.
+
+    The pin's mean sits a few mV off its source, more where the varactor channel rectifies, so it is
+    taken to the nearest 0.1 V point rather than rounded to 10 mV."""
+    return round(mean, 1)
+
+
 def measure_point(wave, where):
     time = wave["time"]
     if time[-1] - time[0] < WINDOW * (1 - 1e-6):
@@ -241,7 +249,7 @@ def measure_point(wave, where):
     current = abs(time_mean(t[whole], wave["idd"][window][whole]))
     offsets = [time_mean(t[whole], (wave[gate] - wave["vvar"])[window][whole]) for gate in ("gp", "gn")]
     band = int(time_mean(time, wave["band"]) > level / 2)
-    vtune = round(time_mean(time, wave["vtune"]), 2)
+    vtune = tuning_point(time_mean(time, wave["vtune"]))
     ripple = float(np.ptp(wave["vtune"][window]))
     return Point(band, vtune, frequency, tank.amplitude, output.amplitude, current, largest_magnitude(offsets), ripple)
 
@@ -251,7 +259,7 @@ def measure_band_change(wave, where):
     half = wave["en"][-1] / 2
     edge = level_edges(time, wave["band"], half)[-1]
     band = int(wave["band"][-1] > half)
-    vtune = round(time_mean(time, wave["vtune"]), 2)
+    vtune = tuning_point(time_mean(time, wave["vtune"]))
     start, stop = edge + BAND_SETTLE, edge + BAND_SETTLE + WINDOW
     if time[-1] < stop * (1 - 1e-9):
         return BandChange(band, vtune, None, None, f"{where}: run ends at {time[-1] * 1e9:.1f} ns, before "

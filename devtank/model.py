@@ -36,6 +36,13 @@ OFFSETS = np.logspace(4, 7, 31)
 SHORT_NAMES = {"ss": "ss_hot", "ff": "ff_hot"}
 TRANSIENT_VECTORS = ("time", "tp", "tn", "outp", "outn", "vtune", "band", "en", "idd", "gp", "gn", "vvar")
 
+# The tail current's noise at 1 MHz that keeps the pushing term at -114 dBc/Hz where Kpush is 100 MHz/mA
+TAIL_BUDGET = 28e-12
+
+# Top instances of the tail deck, and the tail noise sources printed per band
+TAIL_TOP = {"xcore": "vco_core", "xbias": "bias"}
+SOURCES_SHOWN = 6
+
 
 class ModelError(RuntimeError):
     pass
@@ -72,7 +79,10 @@ def finite(values, what):
 
 @dataclass
 class Blocks:
-    """What the block simulations of one corner give the model."""
+    """What the block simulations of one corner give the model.
+
+    kpush holds the whole VCO's Kpush per band at the tuning points (Hz/A) once the push deck
+    has run (transistor_kpush)."""
     corner: str
     temp: float
     vvar: float
@@ -85,6 +95,13 @@ class Blocks:
     offset_frequency: np.ndarray
     gate_noise: dict
     varactor: dict = field(repr=False)
+    tail_step: dict
+    pushed_current: dict = field(repr=False)
+    tail_frequency: np.ndarray = field(repr=False)
+    tail_noise: dict = field(repr=False)
+    tail_sources: dict = field(repr=False)
+    cells: tuple = ()
+    kpush: dict = field(default=None, repr=False)
 
 
 def simulate_blocks(name, temp, models, cells, folder, varactor=None):
@@ -94,15 +111,17 @@ def simulate_blocks(name, temp, models, cells, folder, varactor=None):
     otherwise it is swept here with the same deck."""
     folder = Path(folder)
     pair_voltage, pair_current = {}, {}
+    tail_step, pushed_current = {}, {}
 
-    # Pair current over the tank voltage, each band's tail
+    # Pair current over the tank voltage, each band's tail as built and stepped by 1%
     for band in BANDS:
         where = folder / f"pair{band}"
         level = "{vdd}" if band else "0"
-        run(deck("pair", models, cells, {"bandlevel": level, "tune": 0.4}), where, "pair")
+        log = run(deck("pair", models, cells, {"bandlevel": level, "tune": 0.4}), where, "pair")
         plot = plots(where / "pair.raw", 1, ("differential", "delivered"))[0]
         pair_voltage[band] = finite(np.real(plot["differential"]), f"{where}: pair voltage").astype(float)
         pair_current[band] = finite(np.real(plot["delivered"]), f"{where}: pair current").astype(float)
+        tail_step[band], pushed_current[band] = pushed(where, log, pair_voltage[band])
 
     # Tank admittance and the varactor bias
     where = folder / "tank"
@@ -125,12 +144,101 @@ def simulate_blocks(name, temp, models, cells, folder, varactor=None):
                                          f"{where}: gate noise") for k in range(len(TUNING))])
                   for band in BANDS}
 
+    # Tail current noise and its sources
+    where = folder / "tail"
+    run(deck("tail", models, cells), where, "tail")
+    tail_frequency, tail_noise, tail_sources = tail_spectra(where / "tail.raw")
+
     # Varactor C-V and MIM capacitance
     if varactor is None:
         varactor = tables.varactor(None, folder / "varactor", models)
     return Blocks(name, temp, vvar, pair_voltage, pair_current, frequency, admittance,
                   np.real(carrier[0]["frequency"]).astype(float), carrier_noise,
-                  np.real(offset[0]["frequency"]).astype(float), gate_noise, varactor)
+                  np.real(offset[0]["frequency"]).astype(float), gate_noise, varactor,
+                  tail_step, pushed_current, tail_frequency, tail_noise, tail_sources, tuple(cells))
+
+
+def pushed(where, log, voltage):
+    """Tail step of the pair deck and the pair current with the tail stepped up, then down.
+
+    The stepped sweeps are coarser than the pair's own and are brought onto its voltages."""
+    step = printed(log, "tail_step", where)
+    balanced = printed(log, "tail_current", where)
+    if not 0.005 * balanced < step < 0.02 * balanced:
+        raise ModelError(f"{where}: tail step {step * 1e6:.2f} uA is not about 1% of {balanced * 1e3:.3f} mA")
+    found = plots(where / "push.raw", 2, ("differential", "delivered"))
+    currents = []
+    for index, plot in enumerate(found):
+        what = f"{where}: pushed pair plot {index + 1}"
+        swept = finite(np.real(plot["differential"]), what).astype(float)
+        delivered = finite(np.real(plot["delivered"]), what).astype(float)
+        if (len(swept) < 3 or np.any(np.diff(swept) <= 0) or abs(swept[0] - voltage[0]) > 1e-6
+                or abs(swept[-1] - voltage[-1]) > 1e-6):
+            raise ModelError(f"{what}: the sweep does not span the pair's own {voltage[0]:g} to {voltage[-1]:g} V")
+        currents.append(np.interp(voltage, swept, delivered))
+    return step, tuple(currents)
+
+
+def tail_spectra(path):
+    """Frequency, tail current noise per band and each device's part of it (A per root Hz).
+
+    The plots are the noise1 plots of the tail deck, low band then high band, written with
+    every device's output noise. A device's parts (thermal, flicker, resistors) are summed
+    in power under the device's own instance path."""
+    found = plots(path, len(BANDS), ("frequency", "onoise_spectrum"))
+    frequency = finite(np.real(found[0]["frequency"]), f"{path}: frequency").astype(float)
+    noise, sources = {}, {}
+    for band, plot in zip(BANDS, found):
+        where = f"{path} plot {band + 1}"
+        if not np.allclose(np.real(plot["frequency"]), frequency):
+            raise ModelError(f"{where}: frequencies differ from the first plot's")
+        noise[band] = finite(np.real(plot["onoise_spectrum"]), f"{where}: tail noise").astype(float)
+        sources[band] = device_parts(plot, where)
+        total = np.sqrt(sum(values ** 2 for values in sources[band].values()))
+        if not np.allclose(total, noise[band], rtol=0.02, atol=0):
+            raise ModelError(f"{where}: device parts add to {total[0]:.3g}, not the total {noise[band][0]:.3g} A/rtHz")
+    return frequency, noise, sources
+
+
+def device_parts(plot, where):
+    """Each noisy element's output noise in a noise1 plot, by its path in the deck.
+
+    With a summary at every point, ngspice-45 writes an element's total beside its generators:
+    onoise.m.xbias.xref.msky130_fd_pr__nfet_01v8 with .id, .1overf and the rest for a MOSFET,
+    onoise_r.xbias.xmtop.rbody with _thermal and _1overf for a resistor. Only the totals are kept."""
+    names = [name for name in plot.names if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = {name for name in names if any(other.startswith((name + ".", name + "_")) for other in names)}
+    parts = {}
+    for name in names:
+        if name not in totals and any(name.startswith((total + ".", total + "_")) for total in totals):
+            continue
+        element = instance_path(name)
+        values = finite(np.real(plot[name]), f"{where}: {name}").astype(float)
+        parts[element] = np.sqrt(parts.get(element, 0.0) ** 2 + values ** 2)
+    if not parts:
+        raise ModelError(f"{where}: no device noise vectors")
+    return parts
+
+
+def instance_path(name):
+    """Path of a noisy element as the deck names it (xbias.xref) from ngspice's vector name."""
+    words = name.split(".", 1)[-1] if name.startswith("onoise.") else name[len("onoise_"):]
+    words = words.split(".")
+    if len(words) > 1 and len(words[0]) == 1:
+        words = words[1:]
+    if len(words) > 1 and words[-1].startswith(("msky130_fd_pr__", "xsky130_fd_pr__")):
+        words = words[:-1]
+    return ".".join(words)
+
+
+def by_instance(parts, devices):
+    """Noise of the elements gathered under the kit devices that hold them, in power."""
+    gathered = {}
+    for name, values in parts.items():
+        owners = [device for device in devices if name == device or name.startswith(device + ".")]
+        owner = max(owners, key=len) if owners else name
+        gathered[owner] = np.sqrt(gathered.get(owner, 0.0) ** 2 + values ** 2)
+    return gathered
 
 
 def printed(log, name, where):
@@ -179,6 +287,12 @@ class Operating:
     gate_noise: float = math.nan
     kvco: float = math.nan
     phase_noise: float = math.nan
+    kpush: float = math.nan
+    kpush_model: float = math.nan
+    tail_noise: float = math.nan
+    tank_term: float = math.nan
+    gate_term: float = math.nan
+    push_term: float = math.nan
 
 
 class Model:
@@ -196,7 +310,9 @@ class Model:
         self.plates = Plates(blocks.corner, blocks.varactor)
         self.vvar = blocks.vvar if vvar is None else vvar
         self.temperature = blocks.temp + 273.15
-        self.current = {band: self._pair(band) for band in BANDS}
+        self.current = {band: self._pair(band, blocks.pair_current[band]) for band in BANDS}
+        self.pushed = {band: tuple(self._pair(band, values) for values in blocks.pushed_current[band])
+                       for band in BANDS}
         self.pair_conductance = {band: hopf.small_signal_conductance(self.current[band]) for band in BANDS}
         omega = 2 * np.pi * blocks.frequency
         self.rest = {}
@@ -210,9 +326,8 @@ class Model:
         self.splines = {id(table): CubicSpline(TUNING, table, axis=0)
                         for tables in (self.rest, self.loss) for table in tables.values()}
 
-    def _pair(self, band):
+    def _pair(self, band, delivered):
         voltage = self.blocks.pair_voltage[band]
-        delivered = self.blocks.pair_current[band]
 
         def current(samples):
             samples = np.asarray(samples, dtype=float)
@@ -270,12 +385,13 @@ class Model:
 
     # Operating point
 
-    def operating(self, band, vtune, extra_loss=None):
+    def operating(self, band, vtune, extra_loss=None, current=None):
         """Amplitude by first-order averaging, iterated with the amplitude-dependent frequency.
 
         extra_loss(band, vtune, frequency) adds a parallel conductance that the transistors do not
-        carry, such as the silicon varactor loss estimate."""
-        current = self.current[band]
+        carry, such as the silicon varactor loss estimate. current replaces the pair's current
+        against tank voltage, as the pushing runs do."""
+        current = current or self.current[band]
         top = float(self.blocks.pair_voltage[band][-1]) - 0.01
 
         def loss(frequency):
@@ -328,19 +444,45 @@ class Model:
         high = min(TUNING[-1], vtune + step)
         return (self.operating(band, high).frequency - self.operating(band, low).frequency) / (high - low)
 
+    def kpush(self, band, vtune):
+        """Frequency step per ampere of tail current on the transistors, linear between tuning points (Hz/A).
+
+        The pushing term takes this figure rather than the model's own. The model moves only the
+        varactor's large-signal capacitance with amplitude and misses that of the pair and the band
+        switch, so its Kpush falls well short of the transistors' (at most three quarters of it, and
+        positive below 0.9 V)."""
+        if self.blocks.kpush is None:
+            raise ModelError(f"{self.blocks.corner}: no transistor Kpush, the push deck has not run")
+        return float(np.interp(vtune, TUNING, self.blocks.kpush[band]))
+
+    def model_kpush(self, band, vtune):
+        """The model's own Kpush, each side at its own averaged amplitude (Hz/A)."""
+        up, down = (self.operating(band, vtune, current=current).frequency for current in self.pushed[band])
+        return (up - down) / (2 * self.blocks.tail_step[band])
+
+    def tail_noise(self, band, offset):
+        """Tail current noise at an offset (A per root Hz)."""
+        spectrum = self.blocks.tail_noise[band]
+        return float(np.exp(np.interp(np.log(offset), np.log(self.blocks.tail_frequency), np.log(spectrum))))
+
     def estimate(self, band, vtune, offsets=(OFFSET,)):
-        """Operating point with Kvco and the phase-noise estimate at the offsets."""
+        """Operating point with Kvco, Kpush and the phase-noise estimate at the offsets."""
         point = self.operating(band, vtune)
         point.kvco = self.kvco(band, vtune)
+        point.kpush = self.kpush(band, vtune)
+        point.kpush_model = self.model_kpush(band, vtune)
 
-        def at(offset):
-            return phase_noise(point.frequency, point.amplitude, point.conductance, point.quality,
+        def terms(offset):
+            return noise_terms(point.frequency, point.amplitude, point.conductance, point.quality,
                                point.noise_factor, self.temperature, offset, point.kvco,
-                               self.gate_noise(band, vtune, offset))
+                               self.gate_noise(band, vtune, offset), point.kpush, self.tail_noise(band, offset))
 
         point.gate_noise = self.gate_noise(band, vtune, OFFSET)
-        point.phase_noise = at(OFFSET)
-        return point, np.array([at(offset) for offset in offsets])
+        point.tail_noise = self.tail_noise(band, OFFSET)
+        parts = terms(OFFSET)
+        point.tank_term, point.gate_term, point.push_term = (decibels(part) for part in parts)
+        point.phase_noise = decibels(sum(parts))
+        return point, np.array([decibels(sum(terms(offset))) for offset in offsets])
 
 
 def leeson(frequency, power, quality, noise_factor, temperature, offset):
@@ -349,9 +491,16 @@ def leeson(frequency, power, quality, noise_factor, temperature, offset):
     return 10 * math.log10(ratio * (1 + (frequency / (2 * quality * offset)) ** 2))
 
 
-def phase_noise(frequency, amplitude, conductance, quality, noise_factor, temperature, offset, kvco=0.0,
-                gate_noise=0.0):
-    """Leeson's tank noise plus the frequency modulation by the varactor gates' noise, dBc/Hz.
+def pushing(kpush, tail_noise, offset):
+    """Frequency modulation by the tail current's noise as a power ratio (1/Hz).
+
+    The tail current moves the frequency by Kpush per ampere, which gives Kpush^2 S / (2 fm^2)."""
+    return (kpush * tail_noise) ** 2 / (2 * offset ** 2)
+
+
+def noise_terms(frequency, amplitude, conductance, quality, noise_factor, temperature, offset, kvco=0.0,
+                gate_noise=0.0, kpush=0.0, tail_noise=0.0):
+    """Tank, gate-feed and pushing parts of the phase noise as power ratios (1/Hz).
 
     The tank power is (A^2 / 2) G for a differential peak amplitude A. The gates' mean noise
     moves the frequency by Kvco per volt, which gives Kvco^2 S / (2 fm^2).
@@ -359,7 +508,16 @@ def phase_noise(frequency, amplitude, conductance, quality, noise_factor, temper
     power = amplitude ** 2 / 2 * conductance
     tank_part = 10 ** (leeson(frequency, power, quality, noise_factor, temperature, offset) / 10)
     gate_part = (kvco * gate_noise) ** 2 / (2 * offset ** 2)
-    return 10 * math.log10(tank_part + gate_part)
+    return tank_part, gate_part, pushing(kpush, tail_noise, offset)
+
+
+def phase_noise(*arguments, **keywords):
+    """Leeson's tank noise plus the frequency modulation by the gates' and the tail's noise, dBc/Hz."""
+    return decibels(sum(noise_terms(*arguments, **keywords)))
+
+
+def decibels(ratio):
+    return 10 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
 # Whole-band records
@@ -395,18 +553,152 @@ def transistor_points(folder):
     return points
 
 
+def transistor_kpush(models, cells, steps, folder):
+    """Kpush of the whole VCO at every tuning point of both bands (Hz/A per band).
+
+    steps holds each band's tail step (A), drawn from the tail node and then pushed into it."""
+    steps = {band: float(f"{steps[band]:.6g}") for band in BANDS}
+    run(deck("push", models, cells, {"steplow": steps[0], "stephigh": steps[1]}), folder, "push", timeout=1800)
+    return push_slopes(folder / "push.raw", steps)
+
+
+def push_slopes(path, steps, tuning=TUNING):
+    """Frequency step per ampere of tail current at each tuning point, from the push deck's plots.
+
+    The plots run low band then high band and point by point, each point with the tail step
+    drawn from the tail node, then pushed in. The pin's mean sits a few millivolts above the
+    source behind its 1 kOhm, so a run is matched to the nearest tuning point."""
+    found = raw.read(path)
+    expected = 2 * len(BANDS) * len(tuning)
+    if len(found) != expected:
+        raise ModelError(f"{path}: {len(found)} plots, expected {expected}")
+    slopes = {band: np.empty(len(tuning)) for band in BANDS}
+    for index in range(0, expected, 2):
+        band, column = divmod(index // 2, len(tuning))
+        vtune = round(float(tuning[column]), 2)
+        frequencies = []
+        for side in (0, 1):
+            where = f"{path} plot {index + side + 1}"
+            point = measure.measure_point(measure.vectors(found[index + side], TRANSIENT_VECTORS, where), where)
+            if point.band != band or abs(point.vtune - vtune) > 0.25 * (tuning[1] - tuning[0]):
+                raise ModelError(f"{where}: band {point.band} at {point.vtune:g} V, expected band {band} at "
+                                 f"{vtune:g} V")
+            if point.frequency is None:
+                raise ModelError(f"{where}: no oscillation")
+            frequencies.append(point.frequency)
+        slopes[band][column] = (frequencies[0] - frequencies[1]) / (2 * steps[band])
+    return slopes
+
+
 def label(band, vtune):
     return f"{BAND_NAMES[band]}_{int(round(vtune * 100)):03d}"
 
 
 def table_lines(estimates):
     lines = [f"{'band':>4}  {'vtune_V':>7}  {'f_GHz':>7}  {'Kvco_MHz/V':>10}  {'tank_V':>6}  {'margin':>6}  "
-             f"{'Q':>5}  {'F':>5}  {'PN_dBc/Hz':>9}"]
+             f"{'Q':>5}  {'F':>5}  {'PN_dBc/Hz':>9}  {'Kpush_MHz/mA':>12}  {'model_Kpush':>11}  {'tail_pA/rtHz':>12}  "
+             f"{'tank_dBc':>8}  {'gate_dBc':>8}  {'push_dBc':>8}"]
     for point in estimates:
         lines.append(f"{point.band:>4}  {point.vtune:7.2f}  {point.frequency / 1e9:7.4f}  {point.kvco / 1e6:10.0f}  "
                      f"{point.amplitude:6.3f}  {point.margin:6.2f}  {point.quality:5.2f}  {point.noise_factor:5.2f}  "
-                     f"{point.phase_noise:9.1f}")
+                     f"{point.phase_noise:9.1f}  {point.kpush / 1e9:12.1f}  {point.kpush_model / 1e9:11.1f}  "
+                     f"{point.tail_noise * 1e12:12.0f}  {point.tank_term:8.1f}  {point.gate_term:8.1f}  "
+                     f"{point.push_term:8.1f}")
     return lines
+
+
+def subcircuits(paths):
+    """Instance lines of each subcircuit in netlists, following their includes."""
+    found = {}
+
+    def read(path):
+        body = None
+        for line in Path(path).read_text().splitlines():
+            words = line.lower().split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".include":
+                read(Path(path).parent / words[1].strip("'\""))
+            elif words[0] == ".subckt":
+                body = found.setdefault(words[1], {})
+            elif words[0] == ".ends":
+                body = None
+            elif body is not None and words[0].startswith("x"):
+                body[words[0]] = words[1:]
+
+    for path in paths:
+        read(path)
+    return found
+
+
+def device_labels(cells):
+    """Kit model, size and gate net of every device under the tail deck's top instances."""
+    found = subcircuits(cells)
+    labels = {}
+
+    def walk(path, name):
+        for instance, words in found.get(name, {}).items():
+            nodes = [word for word in words if "=" not in word]
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if nodes[-1] in found:
+                walk(f"{path}.{instance}", nodes[-1])
+                continue
+            kind = nodes[-1].replace("sky130_fd_pr__", "")
+            size = "/".join(sizes[key] for key in ("w", "l") if key in sizes)
+            gate = f", gate {nodes[1]}" if "fet" in kind else ""
+            labels[f"{path}.{instance}"] = f"{kind} {size}{gate}"
+
+    for instance, name in TAIL_TOP.items():
+        walk(instance, name)
+    return labels
+
+
+def source_lines(cells, frequency, sources, count=SOURCES_SHOWN, offset=OFFSET):
+    """The tail current noise of each band at an offset and its largest device sources."""
+    labels = device_labels(cells)
+    lines = []
+    for band in BANDS:
+        parts = {name: float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(values))))
+                 for name, values in by_instance(sources[band], labels).items() if np.all(values > 0)}
+        total = float(np.sqrt(sum(value ** 2 for value in parts.values())))
+        lines.append(f"tail current noise, {BAND_NAMES[band]} band, at {offset / 1e6:g} MHz: "
+                     f"{total * 1e12:.0f} pA/rtHz, largest sources:")
+        for name, value in sorted(parts.items(), key=lambda item: -item[1])[:count]:
+            label = labels.get(name, "")
+            lines.append(f"  {name:<28}  {value * 1e12:8.1f} pA/rtHz  {100 * value ** 2 / total ** 2:5.1f}%  {label}")
+    return lines
+
+
+def push_line(blocks):
+    steps = ", ".join(f"{blocks.tail_step[band] * 1e6:.1f} uA in the {BAND_NAMES[band]} band" for band in BANDS)
+    return (f"model: {blocks.corner}, whole VCO at {len(BANDS) * len(TUNING)} tuning points with the tail "
+            f"stepped by {steps}")
+
+
+# Tail current noise alone
+
+def tail_check(name, budget):
+    """The tail deck at one corner on the extracted core, failing when a band's noise at 1 MHz
+    passes the budget. It runs in seconds, so a planted fault in the bias filter is caught without
+    the whole model bench."""
+    each = corner(SHORT_NAMES.get(name, name))
+    try:
+        cells = sim.leaves(extracted=True)
+        where = WORK / each.name / "tail"
+        print(f"model: tail current noise at {each.name}, extracted core, in {where}", flush=True)
+        run(deck("tail", header(each), cells), where, "tail")
+        frequency, noise, sources = tail_spectra(where / "tail.raw")
+    except (SimulationError, ModelError, raw.RawError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for line in source_lines(tuple(cells), frequency, sources):
+        print(line)
+    worst = max(float(np.interp(OFFSET, frequency, noise[band])) for band in BANDS)
+    print(f"tail_noise_1mhz_pa = {worst * 1e12:.6g}")
+    if worst > budget:
+        print(f"model: tail current noise over its budget, {worst * 1e12:.1f} against {budget * 1e12:.1f} pA/rtHz")
+        return 1
+    return 0
 
 
 # Command bench
@@ -430,15 +722,25 @@ def bench():
         print(f"model: {name}, block simulations done in {time.monotonic() - started:.0f} s, "
               f"vvar {blocks.vvar:.3f} V", flush=True)
 
+        # Transistor Kpush at every tuning point
+        print(push_line(blocks), flush=True)
+        blocks.kpush = transistor_kpush(models, cells, blocks.tail_step, folder / "push")
+        print(f"model: Kpush runs done in {time.monotonic() - started:.0f} s", flush=True)
+
         # Model at every tuning point
         estimates = [model.estimate(band, vtune)[0] for band in BANDS for vtune in TUNING]
-        print("model estimates (frequency, amplitude, margin and phase noise are model figures)")
+        print("model estimates (Kpush_MHz/mA is the transistors' and carries the push_dBc term, every other "
+              "figure is the model's)")
         for line in table_lines(estimates):
             print(line)
+        for line in source_lines(blocks.cells, blocks.tail_frequency, blocks.tail_sources):
+            print(line)
+        print(f"model: estimates done in {time.monotonic() - started:.0f} s", flush=True)
 
         # Transistors at the compared points
         run(deck("transient", models, cells), folder / "transient", "transient", timeout=1800)
         measured = transistor_points(folder / "transient")
+
     except (SimulationError, ModelError, measure.MeasureError, raw.RawError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -459,6 +761,21 @@ def bench():
         print(f"tran_out_cm_{key}_v = {point.output_common:.6g}")
     print(f"amp_error_pct = {measure.highest(errors):.6g}")
     print(f"pn_1mhz_dbc = {measure.highest(point.phase_noise for point in estimates):.6g}")
+    print(f"pn_tank_1mhz_dbc = {measure.highest(point.tank_term for point in estimates):.6g}")
+    print(f"pn_gate_1mhz_dbc = {measure.highest(point.gate_term for point in estimates):.6g}")
+    print(f"pn_push_1mhz_dbc = {measure.highest(point.push_term for point in estimates):.6g}")
+    worst = max(estimates, key=lambda point: point.phase_noise)
+    print(f"pn_worst_band = {worst.band}")
+    print(f"pn_worst_vtune_v = {worst.vtune:.6g}")
+    print(f"pn_worst_tank_dbc = {worst.tank_term:.6g}")
+    print(f"pn_worst_gate_dbc = {worst.gate_term:.6g}")
+    print(f"pn_worst_push_dbc = {worst.push_term:.6g}")
+    print(f"pn_worst_kpush_mhz_ma = {worst.kpush / 1e9:.6g}")
+    print(f"kpush_max_mhz_ma = {measure.largest_magnitude(point.kpush for point in estimates) / 1e9:.6g}")
+    print(f"kpush_model_max_mhz_ma = {measure.largest_magnitude(point.kpush_model for point in estimates) / 1e9:.6g}")
+    for band in BANDS:
+        print(f"tail_noise_{BAND_NAMES[band]}_1mhz_pa = {model.tail_noise(band, OFFSET) * 1e12:.6g}")
+    print(f"tail_noise_1mhz_pa = {measure.highest(model.tail_noise(band, OFFSET) for band in BANDS) * 1e12:.6g}")
     print(f"margin_min = {measure.lowest(point.margin for point in estimates):.6g}")
     print(f"noise_factor_max = {measure.highest(point.noise_factor for point in estimates):.6g}")
     print(f"model: done in {time.monotonic() - started:.0f} s")
@@ -468,7 +785,8 @@ def bench():
 # Command line
 
 def load_corner(name, schematic=False, report=print):
-    """Block simulations of a corner for the command line, with the C-V table of make tables."""
+    """Block simulations of a corner for the command line, with the C-V table of make tables and the
+    whole VCO's Kpush."""
     each = corner(SHORT_NAMES.get(name, name))
     path = tables.OUTPUT / f"{each.name}.npz"
     if not path.exists():
@@ -486,7 +804,12 @@ def load_corner(name, schematic=False, report=print):
     folder = WORK / each.name
     report(f"model: {each.name} ({each.process}, {each.vdd:g} V, {each.temp:g} C), {view}, block simulations in "
            f"{folder}")
-    return simulate_blocks(each.name, each.temp, header(each), cells, folder, varactor), each, view, extracted
+    blocks = simulate_blocks(each.name, each.temp, header(each), cells, folder, varactor)
+
+    # Transistor Kpush at every tuning point
+    report(push_line(blocks))
+    blocks.kpush = transistor_kpush(header(each), cells, blocks.tail_step, folder / "push")
+    return blocks, each, view, extracted
 
 
 def tuning(value):
@@ -503,10 +826,15 @@ def main(argv=None):
     parser.add_argument("--band", type=int, choices=BANDS, help="band pin: 0 low band, 1 high band")
     parser.add_argument("--vtune", type=tuning, help="tuning voltage, 0.4 to 1.6 V")
     parser.add_argument("--schematic", action="store_true", help="use the core's schematic, not its extraction")
-    parser.add_argument("command", nargs="?", choices=("bench",), help="bench: the sign-off command bench")
+    parser.add_argument("--budget", type=float, default=TAIL_BUDGET * 1e12,
+                        help="tail: the tail current's noise at 1 MHz that fails the check, pA/rtHz")
+    parser.add_argument("command", nargs="?", choices=("bench", "tail"),
+                        help="bench: the sign-off command bench; tail: the tail current's noise alone")
     options = parser.parse_args(argv)
     if options.command == "bench":
         return bench()
+    if options.command == "tail":
+        return tail_check(options.corner, options.budget * 1e-12)
     if (options.band is None) != (options.vtune is None):
         parser.error("give --band and --vtune together, or neither for both bands over the tuning range")
     try:
@@ -519,12 +847,16 @@ def main(argv=None):
         model = Model(blocks, tank.committed_design(drawn=extracted))
         if options.band is None:
             estimates = [model.estimate(band, vtune)[0] for band in BANDS for vtune in TUNING]
-            print(f"model estimates at {each.name}, {view} (every figure below is a model figure)")
+            print(f"model estimates at {each.name}, {view} (Kpush_MHz/mA is the transistors' and carries the "
+                  f"push_dBc term, every other figure is the model's)")
             for line in table_lines(estimates):
+                print(line)
+            for line in source_lines(blocks.cells, blocks.tail_frequency, blocks.tail_sources):
                 print(line)
             return 0
         point = model.estimate(options.band, options.vtune)[0]
-    except (FileNotFoundError, SimulationError, ModelError, raw.RawError, ValueError) as error:
+    except (FileNotFoundError, SimulationError, ModelError, measure.MeasureError, raw.RawError, ValueError,
+            OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"model: band {options.band} ({BAND_NAMES[options.band]} band), vtune {options.vtune:g} V, {each.name}, "
@@ -534,6 +866,14 @@ def main(argv=None):
     print(f"start-up margin  {point.margin:.2f} (model: pair small-signal conductance over tank loss)")
     print(f"phase noise      {point.phase_noise:.1f} dBc/Hz at 1 MHz (model estimate from .noise at the "
           f"operating point)")
+    print(f"  tank           {point.tank_term:.1f} dBc/Hz")
+    print(f"  gate feeds     {point.gate_term:.1f} dBc/Hz (Kvco {point.kvco / 1e6:.0f} MHz/V, "
+          f"{point.gate_noise * 1e9:.2f} nV/rtHz)")
+    print(f"  pushing        {point.push_term:.1f} dBc/Hz (Kpush {point.kpush / 1e9:.1f} MHz/mA on the transistors, "
+          f"{point.tail_noise * 1e12:.0f} pA/rtHz of tail current)")
+    print(f"Kpush, model     {point.kpush_model / 1e9:.1f} MHz/mA (model figure, not used in the estimate)")
+    for line in source_lines(blocks.cells, blocks.tail_frequency, blocks.tail_sources):
+        print(line)
     return 0
 
 

@@ -295,7 +295,7 @@ The band search section of the plan was reviewed before design from the specific
      - Binding row (search_transistors)
      - W and the settle time are parameters, so the whole-circuit run can use W = 64 and a 4-cycle settle.
      - cosim bench at every corner (``signoff run signoff/devtank.toml``)
-     - Met: search_transistors 0 at all five corners. The measuring search picks the low band for 2.26 GHz and the selection the high band for 2.64 GHz, and each count lies within 0.53 of the run's own count over its window (145 and 160 at tt, 140 and 157 at ss_hot). A corner takes about 6 minutes on one thread.
+     - Met: search_transistors 0 at all five corners. The measuring search picks the low band for 2.26 GHz and the selection the high band for 2.64 GHz, and each count lies within 0.85 of the run's own count over its window (146 and 161 at tt, 140 and 157 at ss_hot). A corner takes about 6 minutes on one thread.
    * - 20
      - The stock flow has no slow or fast Liberty for sky130hd, so CORNERS = slow fast stops at floorplan.
      - Binding rows (flow_violations, slack_slow, slack_fast)
@@ -394,7 +394,7 @@ The same review recomputed the overlaps from the band edges, the MIM corner spre
 Review of the band search and the core repairs
 ----------------------------------------------
 
-The landed band search, the core's repairs and the documents were read at a design review, with the tune deck reversed at five corners, Icarus runs of the search with fdiv stopped near the window's end, and a noise study of the tail. Results come from ``signoff run signoff/devtank.toml`` (report of 2026-12-25 12:32 UTC, SIGNOFF PASS) on the design as committed unless the row says otherwise.
+The landed band search, the core's repairs and the documents were read at a design review, with the tune deck reversed at five corners, Icarus runs of the search with fdiv stopped near the window's end, and a noise study of the tail. Results come from the latest ``signoff run signoff/devtank.toml`` on the design as committed unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -411,13 +411,13 @@ The landed band search, the core's repairs and the documents were read at a desi
      - Binding row (band_change_settling)
      - The tune bench runs both directions at 1.0 V at every corner (29 runs), band_change_settling takes the worse, and the post prints the least tank amplitude through each change. The datasheet gives both directions.
      - tune at five corners
-     - Met: 0.534% at worst (ss_cold, high to low) against 1%, 0.374% at worst from low to high. The tank's least amplitude through a change is 0.522 V (ss_cold, high to low), 0.639 V at worst from low to high.
+     - Met: 0.456% at worst (ss_cold, low to high) against 1%, 0.019% at worst from high to low, now that the low-band leg's cascode gate follows a transmission gate (findings 30 and 31). The tank's least amplitude through a change is 0.619 V (ss_hot, high to low). On the design before the tail's change the same bench read 0.534% (ss_cold, high to low) and 0.522 V.
    * - 26
      - search_failures fails a choice only within 20 MHz of an edge, looser than the decision's 23.6 MHz error budget, and the least-margin figure gated nothing, so a weight leaving 21 MHz would pass.
      - Binding row (search)
      - A row of the design's own, search_margin: the search bench's least margin over the five corners' curves, at least 24 MHz. The planted logic fault is still caught by search_failures.
      - search bench; faults stage with target_bottom_refused
-     - Met: 47.79 MHz (ss_hot). The planted fault is caught.
+     - Met: 48.91 MHz (ss_hot), against 28 MHz since the error budget gained the filtered vbn's step after a band change. The planted fault is caught.
    * - 27
      - The README, the datasheet and finding 17's result said that every fdiv stop ends in error, but a stop in the last two or three clk cycles of the high window, or a gap shorter than about two cycles, ends with a normal choice.
      - Documentation
@@ -431,8 +431,96 @@ The landed band search, the core's repairs and the documents were read at a desi
      - make datasheet; make size in CI
      - Met: the datasheet reads 37/128 from the RTL; make size prints the ceiling as a proxy beside the transistors' 1.835 V (ff_hot) against the 2.0 V row.
    * - 29
-     - The phase-noise estimate leaves out the tail's low-frequency noise through the frequency pushing (61.8 MHz/mA at tt, up to 101.5 MHz/mA), which the review puts at -87.7 dBc/Hz at 1 MHz against the -110 dBc/Hz stretch row. The row holds only because the model omits the path.
+     - The phase-noise estimate left out the tail's low-frequency noise through the frequency pushing (61.8 MHz/mA at tt, up to 101.5 MHz/mA), which the review put at -87.7 dBc/Hz at 1 MHz against the -110 dBc/Hz stretch row. The row held only because the model omitted the path.
      - Stretch row (phase_noise)
-     - Not fixed here. The README and the datasheet say beside the figure that the estimate leaves out the path and that a sign-off pass does not cover it. The fix (a pushing term in the model and a quieter tail mirror) is the next change of the plan.
-     - none yet (review's runs, outside CI)
-     - Open: the phase_noise row reads -117.5 dBc/Hz (ff_cold) without the path.
+     - The model adds the pushing term at every point and corner, with Kpush from the whole VCO with the tail current alone stepped by 1% each way (the model's own equations read it about a quarter low) and the tail current's noise from .noise at the operating point, and prints each term and the noise's breakdown by device. The bias and tail take the mirror's noise out of the tail current (findings 30 to 33). A row of the design's own, push_noise, holds the pushing term at the budget's -114 dBc/Hz. The planted fault vbn_filter_shorted (the filter resistor 0.8 um long) must fail an own check of the model's tail deck (the tail current's noise at 1 MHz at tt against 28 pA/rtHz), because the sign-off judges no stretch row and a fault against phase_noise can never be caught (pending, 'tool:').
+     - model bench at five corners; faults stage
+     - Met: the fault reads 373 pA/rtHz at tt and is caught. phase_noise -115.0 dBc/Hz at worst (ff_cold, high band, 1.3 V), push_noise -116.7 dBc/Hz (ff_cold), Kpush up to 103.0 MHz/mA (ff_cold) and the tail current's noise at 1 MHz 16.7 to 23.4 pA/rtHz. On the design before the change the same estimate read -85.0 dBc/Hz at tt (model bench, outside CI).
+
+Review of the phase-noise change to the plan
+--------------------------------------------
+
+The plan's paragraph on the tail's low-frequency noise (finding 29's fix) was reviewed with the specification and the whole plan by arithmetic. Results come from ``signoff run signoff/devtank.toml`` on the design as committed unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 30
+     - A filtered vbn cannot be switched by en: a larger gate and a filter of tens of picofarads take far longer than 3 ns to charge, and a vbn pulled low while en is low drains through the filter resistor for tens of microseconds. Switching vbc instead would cut the 200 uA branch's own cascode, and the low-band leg's gate fed through 200 kOhm leaves 2.2 of 2.6 mA at 3 ns.
+     - Binding rows (tail_enable, tail_current_low, tail_off)
+     - vbn stays biased and filtered while en is low. en switches the tail's cascode gates from a filtered replica node of their own (vcasc) through a transmission gate, and the 200 uA branch's cascode takes vcasc directly. The low-band leg's cascode gate follows vbc through a transmission gate that is on only in the low band.
+     - bias bench at five corners
+     - Met: tail_enable 0.90 ns at worst (ss_cold), tail_current_low 2.571 to 2.624 mA, tail_off 0.174 uA at worst (ss_cold).
+   * - 31
+     - The current devices' channel charge at the enable edge steps the filtered vbn, +24% of tail current for tens of microseconds with a gate 20 times larger.
+     - Binding rows (tail_current_low, tail_current_high)
+     - The gate stays small (1.5 um fingers, 330 um main leg) with degeneration for the rest, and a 0.65 pF capacitor from enb gives back the charge at the same edge, which alone lifted vbn by 32 mV.
+     - bias bench at five corners; an enable in the high band at five corners (bias bench variant on the schematic core, outside CI)
+     - Met: tail_current_low within 1.2% of 2.6 mA and tail_current_high within 2.7% of 2.2 mA at every corner. The high-band enable reads within 0.01% of the same run 60 ns later.
+   * - 32
+     - The filter's budget did not close: 400 kOhm and 40 pF with the mirror left nothing for the tail device.
+     - Stretch row (phase_noise)
+     - The budget is the row's: the pushing term at most -114 dBc/Hz, allocated per source with the tail's own thermal noise as a floor. 800 kOhm onto 36 pF of nfet gate, a 4/4 um reference pair, and degeneration of about 0.2 V under both legs.
+     - model bench, tail current noise with its breakdown at five corners
+     - Met: 16.7 to 21.3 pA/rtHz in the high band and 18.3 to 23.4 in the low band. At tt the main leg's own noise is 76% of the power and the filter resistor 2.8%.
+   * - 33
+     - Check, not a fault: a switched cascode gate driven from a weaker node than vbc can raise the cascode gates' share of the tail noise (about 1.1 pA/rtHz before the change).
+     - Check
+     - The cascode gates' replica feeds vcasc through a 100 kOhm and 15.5 pF low-pass, because without it the stack added 5 to 8 pA/rtHz. The breakdown is printed at every corner.
+     - model bench breakdown at five corners
+     - Met: no cascode or cascode-gate device among the six largest sources at tt (the smallest of them is 2.5 pA/rtHz).
+
+Review of the changed plan with the quiet tail
+----------------------------------------------
+
+The plan as changed for the quiet tail (the architecture document with the filtered vbn, the enable at the cascode gates, the degenerated legs and the band search's error table) was given with the specification alone to one reviewer, who worked it by arithmetic and with a stand-in bias and tail built from kit devices in ngspice (tt and corner sweeps, no project netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T1
+     - The filter settles with its 33 us time constant after iref appears. With iref on only 100 us before a measuring start, the tail current is 8.9% low in the low window and 5.1% in the high one, which moves the threshold by about 12 MHz (more at 100 MHz/mA or a high resistor corner), outside the error budget, and the count checks cannot see it.
+     - Binding (band search margin)
+     - A transmission gate shorts the filter resistor while en is low, and iref must be on with en low for at least 10 us before en rises (250 us otherwise). An nfet alone could not pass vbn's 1.14 V at ss_cold.
+     - a power-up variant of the bias bench on the schematic core (iref stepped on, en 10 us later), five corners, outside CI
+     - Met: the tail current 45 to 55 ns after the edge is within 0.1% of the bias bench's figure at every corner. The nfet-only bypass had left 1.90 mA at ss_cold after 20 us.
+   * - T2
+     - One compensation capacitor cannot fit both bands and every corner, because the MIM's charge does not track the channel charge, and the bias bench enables only in the low band. The stand-in reads up to about -4% at ss, -40 C, 1.89 V in the high band.
+     - Risk (tail_current_low, tail_current_high)
+     - None yet beyond the run below. The proposed fix is a compensation per leg that tracks the transistor corner (a MOS capacitor or a dummy current device), with the low-band share switched by the band.
+     - an enable in the high band at five corners (bias bench variant, outside CI)
+     - Open as a risk: within 0.5% of the bias bench's band-change reading at the five corners. The supply and temperature crossings were not run.
+   * - T3
+     - The plan's phase-noise figure left out the pushing term.
+     - Documentation
+     - The model carries it (finding 29).
+     - model bench at five corners
+     - Met: -115.0 dBc/Hz at worst with the term.
+   * - T4
+     - The noise was shown in the high band at 1.0 V only, and the low-band leg's degeneration was not stated.
+     - Risk
+     - The low-band leg carries 495 Ohm (two of the 990 Ohm units), and the model's tail deck runs both bands at every corner against the worst Kpush of each point.
+     - model bench at five corners
+     - Met: push_noise -116.7 dBc/Hz at worst.
+   * - T5
+     - Arithmetic: the vbn step after a band change decays to about 4%, not 2%, after 100 us; the claim that the thermal floor alone puts -120 dBc/Hz out of reach did not follow from the plan's own figures; the filter's settling had no tolerance.
+     - Documentation
+     - Corrected in the plan: 4% after 100 us, the legs' flicker named as the limit, and the power-up settling given with its tolerance and the bypass.
+     - none
+     - Stated.
+
+The same review found the budget arithmetic, the filter's attenuation, the degeneration's drop, the search budget's sum, the supply current, the tail current with en low and the enable speed sound. It did not run the project's netlists, Kpush at any corner, the tune, search or cosim benches, or mismatch.

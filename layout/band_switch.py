@@ -143,6 +143,12 @@ def draw_drivers(cell):
     rect(cell, "met2", invp.column_box(1)[0], 80.8, invn.column_box(0)[2], 81.6)
     rect(cell, "met2", -0.2, 78.765, 0.2, SWITCH_BASE - 1.3)
 
+    # Drop gsw to met3 for the tail's select
+    # The landing stays under the fixed plates' met4 strips, so the core can take it down on met4.
+    via(cell, -1.4, 78.765, -0.4, 79.085, "met2", "met3")
+    rect(cell, "met3", -1.4, 73.4, -0.4, 79.085)
+    gsw = (-1.4, 73.4, -0.4, 74.4)
+
     # Run the feed line out to both resistors
     for device, index in ((feedp, 1), (feedn, 0)):
         column = device.column_box(index)
@@ -165,7 +171,7 @@ def draw_drivers(cell):
     vdd = rect(cell, "met2", -1.4, 72.0, -0.4, nring[1] + 0.41)
     via(cell, 1.4, pring[1], 2.8, pring[1] + 0.41, "met1", "met2")
     vss = rect(cell, "met2", 1.2, 72.0, 3.4, pring[1] + 0.41)
-    return {"band": band, "vmid": vmid, "vdd": vdd, "vss": vss}
+    return {"band": band, "gsw": gsw, "vmid": vmid, "vdd": vdd, "vss": vss}
 
 
 def draw_feeds(cell):
@@ -213,7 +219,8 @@ def draw(cell):
     draw_feeds(cell)
     rails = draw_capacitors(cell)
     landings = {name: ("met4", box) for name, box in rails.items()}
-    landings["band"] = ("met3", pads["band"])
+    for name in ("band", "gsw"):
+        landings[name] = ("met3", pads[name])
     for name in ("vmid", "vdd", "vss"):
         landings[name] = ("met2", pads[name])
     return landings

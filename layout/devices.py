@@ -200,19 +200,24 @@ def mim(cell, x, y, width, length, bottom_side="left", reach=1.2):
     return (x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195), extension, capm
 
 
-def resistor(cell, x, y, length):
-    """res_high_po of w = 0.35 with its body from y to y + length (x is the poly's left edge).
+def resistor(cell, x, y, length, width=0.35):
+    """res_high_po with its body from y to y + length (x is the poly's left edge).
 
     Returns the li boxes of the two heads (lower, upper); the caller draws rpm, psdm around a group
     with implants(), so that neighbours share them."""
     head = 2.08
-    rect(cell, "poly", x, y - head, x + 0.35, y + length + head)
-    rect(cell, "rmark", x, y, x + 0.35, y + length)
-    rect(cell, "npc", x - 0.095, y - head - 0.095, x + 0.35 + 0.095, y + length + head + 0.095)
+    rect(cell, "poly", x, y - head, x + width, y + length + head)
+    rect(cell, "rmark", x, y, x + width, y + length)
+    rect(cell, "npc", x - 0.095, y - head - 0.095, x + width + 0.095, y + length + head + 0.095)
+
+    # Slot contacts 0.19 wide at 0.71 pitch, centred, as the kit's cells have them
+    slots = max(1, int((width - 0.19) / 0.71 + 1e-6) + 1)
+    left = x + (width - (slots - 1) * 0.71 - 0.19) / 2
     heads = []
     for bottom in (y - 2.0, y + length):
-        rect(cell, "licon", x + 0.08, bottom, x + 0.27, bottom + 2.0)
-        heads.append(rect(cell, "li", x, bottom - 0.08 if bottom < y else bottom, x + 0.35, bottom + 2.0 + (0.08 if bottom >= y else 0)))
+        for slot in range(slots):
+            rect(cell, "licon", left + slot * 0.71, bottom, left + slot * 0.71 + 0.19, bottom + 2.0)
+        heads.append(rect(cell, "li", x, bottom - 0.08 if bottom < y else bottom, x + width, bottom + 2.0 + (0.08 if bottom >= y else 0)))
     return heads
 
 

@@ -22,9 +22,20 @@ TN_RAIL = (10.0, 14.0)
 RAIL_TOP = 206.0
 
 # Tracks between the pieces
-VSS_BUS = (-2.5, -1.0)
 BAND_TRACK = (44.5, 45.5)
+GSW_TRACK = (46.4, 47.4)
 
+
+
+def drop(cell, source, target, track):
+    """A met4 drop from a met3 pad to a met3 track, and the track across to a met3 pad below it."""
+    x0, y0, x1, y1 = source
+    via(cell, x0, y0, x1, y1, "met3", "met4")
+    rect(cell, "met4", x0, track[0], x1, y1)
+    via(cell, x0, track[0], x1, track[1], "met3", "met4")
+    left, bottom, right, _ = target
+    rect(cell, "met3", left, track[0], x1, track[1])
+    rect(cell, "met3", left, bottom, right, track[1])
 
 def draw_core(cell):
     """Draw the three pieces, join them and label the core's ports."""
@@ -47,9 +58,10 @@ def draw_core(cell):
     # Tie the pair's and the varactors' substrate on a met2 bus below the core
     ties = [pair["vss"][1], tuning["vss"][1], tuning["vss.left"][1]]
     xs = [x for box in ties for x in (box[0], box[2])]
-    rect(cell, "met2", min(xs), VSS_BUS[0], max(xs), VSS_BUS[1])
-    for x0, _, x1, _ in ties:
-        rect(cell, "met2", x0, VSS_BUS[0], x1, 0.5)
+    bus = (pair["vss"][1][1] - 2.0, pair["vss"][1][1] - 0.5)
+    rect(cell, "met2", min(xs), bus[0], max(xs), bus[1])
+    for x0, _, x1, y1 in ties:
+        rect(cell, "met2", x0, bus[0], x1, y1)
 
     # Drop the switch's substrate tie onto the right varactor ring's top side
     x0, y0, x1, _ = switch["vss"][1]
@@ -59,13 +71,11 @@ def draw_core(cell):
     # Bring band from the switch's inverter down to the tail's low-band leg
     # The met4 drop crosses the varactor band, which holds no met4, and the met3 run
     # stays in the gap above the pair so it keeps clear of every MIM bottom plate.
-    x0, y0, x1, y1 = switch["band"][1]
-    via(cell, x0, y0, x1, y1, "met3", "met4")
-    rect(cell, "met4", x0, BAND_TRACK[0], x1, y1)
-    via(cell, x0, BAND_TRACK[0], x1, BAND_TRACK[1], "met3", "met4")
-    left, bottom, right, _ = pair["band"][1]
-    rect(cell, "met3", left, BAND_TRACK[0], x1, BAND_TRACK[1])
-    rect(cell, "met3", left, bottom, right, BAND_TRACK[1])
+    drop(cell, switch["band"][1], pair["band"][1], BAND_TRACK)
+
+    # Bring gsw from the switch to the tail's low-band select on a parallel track
+    # Like the band track, this one passes under the tp rail, so gsw adds about 1 fF to tp.
+    drop(cell, switch["gsw"][1], pair["select"][1], GSW_TRACK)
 
     # Label the ports
     ports = {

@@ -42,8 +42,8 @@ One block is one SPICE file under circuits/. vco_core holds the pair, the varact
 | varactor | tp tn gp gn vtune vvar vss | Each tank node reaches a varactor gate through five MIM plates of 27.9 um (7.8 pF, ten times the varactor's largest capacitance, so k = Cc/(Cc + Cv) is about 0.91). Varactors w = 190 um, l = 0.5 um, 38 fingers, sources and drains on vtune, body on vss. Gates at vvar through twelve res_high_po segments of 0.35 x 200 um (2.40 MOhm at typical, 2.06 MOhm at ff_cold), so that only about 3.5 fF of the poly capacitance sits on the gate. The coupling plates' bottom plates (met3) face the gates. Ten MIM plates of 30 um (18 pF) bypass vtune to vss. |
 | band_switch | tp tn sp sn gsw feed band vmid vdd vss | MIM of 13.8 um (0.39 pF) from each tank node to the switch ends; switch nfet w = 100 um, l = 0.15 um (11 Ohm at ss, 1.71 V, 85 C). The band inverter drives the switch gate to vdd in the low band. Three 12 um MIM plates (0.89 pF at tt) hold gsw against the switch's gate coupling. A feed inverter powered from vmid sets the ends through two 20 kOhm res_high_po: at vss when on, at vmid when off. |
 | tank_cap | tp tn vss | Two MIM plates of 7.6 um across the tank in opposite orientation, 0.24 pF differential in all. |
-| tail | tail main extra gate band vbn vbc vss | Cascoded legs at l = 0.5 um (current) and 0.15 um (cascode): 2.2 mA always, 0.4 mA more in the low band. The low-band leg's cascode gate is fed from vbc through 200 kOhm and pulled to vss by an nfet on band, because the block has no vdd. |
-| bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference, a 200 uA intermediate branch into the tail's diode, a 0.51 pF kick capacitor that lifts vbn at the enable edge, a 40 uA buffer branch. en low steers both branches to vss. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider of about 3.3 kOhm with 3.6 pF, which recovers with a 12 ns time constant after a band change draws the switch ends' charge from it. Both stay on while en is low. 0.38 to 0.43 mA. |
+| tail | tail main main_source extra extra_source gate band select vbn vbc vss | Cascoded legs, current devices 1.5 um long over about 0.2 V of degeneration (90 Ohm under the main leg, 495 Ohm under the low-band leg, one 990 Ohm unit to every three fingers) and 0.15 um cascodes: 2.2 mA always, 0.4 mA more in the low band. The gate area and the degeneration (about 0.2 V, which divides every gate-borne noise term by about 2.3) set the legs' own flicker noise at 1 MHz against the phase-noise budget. The low-band leg's cascode gate follows vbc through a transmission gate that is on in the low band (select is the band switch's gate gsw), and an nfet on band holds it at vss in the high band. |
+| bias | vdd vss en iref vbn vbc vbuf vvar vmid | pfet mirror from the 20 uA reference (4/4 um nfet pair), a 200 uA intermediate branch into a degenerated replica of the tail's current unit, an 800 kOhm and 36 pF nfet-gate low-pass between that branch and vbn (a pole near 4.9 kHz with the tail's gates), and a 40 uA buffer branch. vbn stays biased and filtered while en is low. en switches the tail at its cascode gates: vbc is driven from a filtered replica node (vcasc, 100 kOhm and 15.5 pF) through a transmission gate and held at vss while en is low, a transmission gate shorts the filter resistor while en is low, and a 0.65 pF capacitor from enb gives back the channel charge that the tail's current devices release onto vbn when their cascodes turn on. en low also turns off the buffer branch. vvar is two nfet diodes at 10 uA (1.44 to 1.62 V over the corners), vmid is a 0.55 vdd divider of about 3.3 kOhm with 3.6 pF, which recovers with a 12 ns time constant after a band change draws the switch ends' charge from it. Both stay on while en is low. 0.40 to 0.45 mA with en low. |
 | buffer | vdd vss tp tn vbuf outp outn | Two nfet source followers w = 16 um, l = 0.15 um, each with a 0.6 mA sink; 10.7 fF of input capacitance per side. |
 
 The top cell devtank_vco connects the blocks and carries estimated wire loads outside the core: 10 fF on each tank line, 10 to 20 fF on each bias and tuning line. Inside the core the extraction supplies the wiring, and the core's schematic holds kit devices only.
@@ -72,7 +72,7 @@ The stress figure takes the gate-source, gate-drain and drain-source voltage of 
 
 ## Start-up and enable
 
-The bias brings the tail to 90% within 0.7 to 0.9 ns of the enable edge at the five corners, and within 1.9 ns at the low-supply crossings (bias bench). With a start-up margin (the pair's small-signal conductance over the tank loss, from the model) of 2.49 or more at ss_hot, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 5.5 to 9.4 ns after the edge (9.4 ns at ss_hot) on the extracted core.
+The bias brings the tail to 90% within 0.28 to 0.90 ns of the enable edge at the five corners (bias bench), because en switches only the tail's cascode gates from a held node. The low-supply crossings were last run before that change (1.9 ns). With a start-up margin (the pair's small-signal conductance over the tank loss, from the model) of 2.48 or more at ss_hot, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 4.6 to 10.4 ns after the edge (10.4 ns at ss_hot) on the extracted core.
 
 ## Model
 
@@ -84,22 +84,29 @@ The model (devtank/model.py) writes the tank as the second-order system of the f
 | tank.sp | The whole VCO at its operating point, a differential AC current into the tank, 1.8 to 3.0 GHz, 13 tuning points in each band | The tank's susceptance B(f) and, with the pair's slope added back, its loss G(f), the inductor network and every transistor's loss included; vvar |
 | noise.sp | .noise at the same operating points, with the pin source resistors and the reference noiseless | The device noise at the carrier, referred to a current into the tank, and the noise of the varactor gates' mean against vtune from 1 kHz to 100 MHz |
 | C-V | The sweep of make tables at the corner | The varactor's charge against gate voltage and vtune, and the MIM capacitance per area |
+| tail.sp | .noise of the core and bias with the tank held at vdd, the tail current as the output, 1 kHz to 100 MHz, in each band | The tail current's noise and each device's part of it |
+| push.sp | The whole VCO at the 26 tuning points, each run with the tail current alone stepped by 1% up and down (5 ps step, the gates' charge held from a first pass) | Kpush at each point, which the pushing term takes in place of the model's own figure |
 
 The varactor pair's large-signal capacitance at amplitude A is the describing function of its charge through the coupling capacitor, with the gate mean held at vvar and the drawn core's gate and plate loads (devtank/tank.py, shared with the sizing). The model adds its change from the small-signal value to the measured susceptance, so the frequency is the zero of B(f) + 2 pi f (Ceff(A) - Ceff(0)). The amplitude is the first-order average (Section 6.1): the fundamental of i(A cos t) over A equals G at that frequency, iterated with the frequency. The start-up margin is the pair's small-signal conductance over G. Between the 0.1 V points of the decks the model interpolates the measured part linearly and evaluates the varactor at the exact vtune, so its Kvco at 10 mV steps has no kinks at the table's grid.
 
-The phase noise is Leeson's estimate, 2 F k T / P (1 + (f / (2 Q fm))^2), with P = A^2 G / 2, the loaded Q = f / (2 G) dB/df taken from the .ac run, and F the tank-referred device noise over 4 k T G. The gates' noise adds Kvco^2 S / (2 fm^2). The estimate leaves out the flicker noise's upconversion, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise, and it takes the device noise at the operating point rather than over the cycle. It is therefore an estimate.
+The phase noise is Leeson's estimate, 2 F k T / P (1 + (f / (2 Q fm))^2), with P = A^2 G / 2, the loaded Q = f / (2 G) dB/df taken from the .ac run, and F the tank-referred device noise over 4 k T G. The gates' noise adds Kvco^2 S / (2 fm^2), and the tail current's noise adds (Kpush in)^2 / (2 fm^2) through the frequency pushing (below). The estimate leaves out the flicker noise's upconversion, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise, and it takes the device noise at the operating point rather than over the cycle. It is therefore an estimate.
 
-The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, and pn_1mhz_dbc, the highest estimate over the 26 points. One corner takes 70 to 110 s. The table below comes from the last `signoff run signoff/devtank.toml`.
+**Phase noise from the tail's low-frequency noise.** The tail current sets the amplitude, and the amplitude moves the frequency through the core's large-signal capacitance, so a step of the tail current moves the frequency by Kpush, about 62 MHz/mA at tt in the high band at 1.0 V and up to about 100 MHz/mA at 1.2 to 1.4 V. More tail current always lowers the frequency. Any noise of the tail current near the offset becomes frequency noise, L(fm) = 10 log10( (Kpush in(fm))^2 / (2 fm^2) ). The white terms add to about -117 dBc/Hz, so the row with 2 dB of margin leaves the pushing term at most -114 dBc/Hz at every point and corner, which is about 28 pA/rtHz of tail current noise at 1 MHz where Kpush is 100 MHz/mA. The allocation is the tail's own thermal noise (a floor that only a lower gm lowers), its own flicker, the mirror behind the filter, the filter resistor and the cascodes. The filter takes the mirror's noise down about 200 times at 1 MHz, and the degeneration divides every gate-borne term by about 2.3, so on the schematic the tail current's noise at 1 MHz is 16.7 to 21.3 pA/rtHz over the five corners (high band, 1.0 V, .noise deck with the tank held at vdd, outside CI), of which the legs' own flicker is 12.4 to 15.7. The legs' own flicker noise then sets the limit: the non-flicker part alone (the legs' thermal noise and the degeneration's) is 12 to 14 pA/rtHz, about -121 dBc/Hz at 100 MHz/mA, so the -120 dBc/Hz goal would need a lower flicker noise of the legs than this gate area gives.
+
+On its own the filter would settle for about 200 us after iref appears (2.5% off at 150 us), which the band search's error budget does not carry, so a transmission gate shorts the filter resistor while en is low. The cascode gates' own filter (1.6 us) then sets the power-up time: with iref stepped on and en rising 10 us later, the tail current 45 to 55 ns after the edge is within 0.1% of its settled value at the five corners (a power-up variant of the bias bench on the schematic core, outside CI). iref must therefore be on with en low for at least 10 us before en rises. If en is high when iref appears, the tail current settles with the filter's 33 us time constant and must be given 250 us (0.3%) before a measuring search. The compensation capacitor's charge tracks the MIM corner rather than the channel charge, so the tail current's offset 45 to 55 ns after the enable edge varies over corners, supply and band by up to a few percent (bias bench). A band change switches the extra leg and steps vbn by 4 to 6 mV through the filter, so the tail current is up to 1.7% off 50 ns after the change and the frequency up to 3.7 MHz (high band), decaying with the filter's 33 us time constant to about 4% of that after 100 us. The band search's error budget carries it beside the varactor gates' offset (Decision margin).
+
+
+The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, pn_1mhz_dbc, the highest estimate over the 26 points, and pn_push_1mhz_dbc, the highest pushing term. One corner takes about 2 to 3 minutes. The model's own Kpush, from its amplitude and capacitance equations, reads about a quarter below the transistors' (64.0 against 85.5 MHz/mA at worst at tt), because it carries only the varactor's large-signal capacitance and overstates the amplitude's slope against the tail current, so the estimate takes the push deck's figure. The table below comes from the last `signoff run signoff/devtank.toml`.
 
 | Corner | Amplitude error, largest (%) | Frequency, model against transistors (%) | Phase noise at 1 MHz, highest (dBc/Hz) | Start-up margin, least | Noise factor, largest |
 |---|---|---|---|---|---|
-| tt | 8.9 | -1.12 to +0.06 | -118.1 | 3.09 | 8.5 |
-| ss_hot | 9.7 | -1.04 to -0.07 | -118.2 | 2.49 | 7.5 |
-| ss_cold | 12.5 | -1.62 to -0.46 | -118.1 | 3.17 | 9.0 |
-| ff_hot | 6.8 | -0.57 to +0.53 | -117.6 | 3.26 | 8.7 |
-| ff_cold | 8.0 | -1.17 to +0.23 | -117.5 | 3.93 | 10.2 |
+| tt | 10.4 | -1.16 to +0.08 | -116.2 | 3.09 | 8.5 |
+| ss_hot | 11.8 | -1.07 to -0.06 | -117.3 | 2.48 | 7.5 |
+| ss_cold | 14.1 | -1.62 to -0.33 | -117.3 | 3.19 | 9.1 |
+| ff_hot | 7.4 | -0.64 to +0.49 | -115.3 | 3.23 | 8.6 |
+| ff_cold | 9.4 | -1.18 to +0.33 | -115.0 | 3.93 | 10.3 |
 
-The model reads the amplitude 4.5 to 12.5% low at 0.4 V and within 7% elsewhere (model bench). The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. A version of the model that charges the common source over the cycle fixed the 0.4 V points but read the 1.0 V points 7 to 10% high, so the largest error did not fall and the quasi-static pair stays (see "A charged common source did not lower the model's largest error" in the design notes). With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
+The model reads the amplitude 5.9 to 14.1% low at 0.4 V and within 7.4% elsewhere (model bench). The quasi-static pair sweep holds the tail current constant through the cycle, while on the transistors the tail node's capacitance carries current at twice the carrier. A 1 pF capacitor added on the tail node raised the transistors' amplitude at 0.4 V by 7% (low band) and 6% (high band) at tt, so that node's dynamics are a term that the model lacks. A version of the model that charges the common source over the cycle fixed the 0.4 V points but read the 1.0 V points 7 to 10% high, so the largest error did not fall and the quasi-static pair stays (see "A charged common source did not lower the model's largest error" in the design notes). With the tail current halved (the planted tail-diode fault) the difference grows to 16%.
 
 The model's Kvco at 10 mV steps runs 3 to 17% above the tune bench's 0.1 V figure, most at the cold corners (564 against 482 MHz/V at ss_cold, 579 against 510 MHz/V at ff_cold), where the model's amplitude is furthest below the transistors' and so smooths the varactor's C-V less. It stays under 600 MHz/V at every corner, and the datasheet gives both figures.
 
@@ -124,19 +131,19 @@ The MIM corner, not the transistor corner, sets where the bands lie. At 1.71 V t
 
 ## Layout
 
-The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229 x 216 um (`make layout`), from three pieces that share one set of device drawings (layout/devices.py). The tank's axis of symmetry is x = 0, with tp on the left and tn on the right, and two met4 rails carry tp and tn up the middle of the core.
+The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229 x 235 um (`make layout`), from three pieces that share one set of device drawings (layout/devices.py). The tank's axis of symmetry is x = 0, with tp on the left and tn on the right, and two met4 rails carry tp and tn up the middle of the core.
 
 ![vco_core layout](layout.png)
 
 | Piece | Where | Matching and wiring |
 |---|---|---|
-| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers with tail on the odd and the two end columns and drains tp, tn, tp and so on between them (seven columns each), so the two devices are interleaved, the row is point-symmetric and their centroids lie one drain pitch apart. The dummy at each end sits wholly on tail, so no dummy spans a tank node. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's current row is dummy, main 6, low band 2, main 10, low band 2, main 6, dummy, which puts the 22 and 4 fingers on one centroid, with the cascodes above. The 200 kOhm cascode-gate feed is eight 25 um segments. |
+| Pair and tail (layout/pair_tail.py) | bottom centre | The pair is one row of 30 fingers with tail on the odd and the two end columns and drains tp, tn, tp and so on between them (seven columns each), so the two devices are interleaved, the row is point-symmetric and their centroids lie one drain pitch apart. The dummy at each end sits wholly on tail, so no dummy spans a tank node. Each device's gate bar lies under its own drain strap, so the cross-coupling is local and point-symmetric. The tail's 1.5 um current fingers lie in three rows of 13: main 6, low band 2, main 5, then low band 1, main 11, low band 1, then the first row mirrored, so the 33 and 6 fingers share the array's centre, with a shorted dummy at each row end and the cascodes above. Each leg's fingers form islands of their own, because each leg has its own source net. The thirteen degeneration resistors lie in one symmetric row under the array, the low-band units on either side of a main unit at the centre. The low-band switch sits left of the cascodes, its pfet in an n-well tied to vbc, and gsw comes down from the band switch between the rails. |
 | Varactors, coupling plates, feeds and bypass (layout/varactor.py) | the two side columns and a band across the centre | The right half is drawn once and mirrored. Each varactor is two rows of 19 fingers that share their middle gate bar, so each finger is fed from both ends, in a substrate ring. Each side stacks its five coupling plates in a column whose met4 is the tank strip, its twelve feed segments in a ring of their own at the outer edge, and five bypass plates. |
 | Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. The three gsw decoupling plates stand between the rails above the switch, with their top plates on vss so that the rails couple to vss rather than to gsw. |
 
 Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners.
 
-Magic writes each gate stripe as a device of its own, 215 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf (layout/fingers.py), and then takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring capacitor between its two nets (layout/mim_plates.py, see the design notes). signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The core's own configuration simulates Magic's netlist unmerged and uncorrected, whose core bench reads the top of the high band 27.3 MHz lower than the same bench on the corrected, merged netlist at ss_hot (2.6707 against 2.6980 GHz), so its row is conservative.
+Magic writes each gate stripe as a device of its own, 234 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf (layout/fingers.py), and then takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring capacitor between its two nets (layout/mim_plates.py, see the design notes). signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The core's own configuration simulates Magic's netlist unmerged and uncorrected, whose core bench reads the top of the high band 27.3 MHz lower than the same bench on the corrected, merged netlist at ss_hot (2.6707 against 2.6980 GHz), so its row is conservative.
 
 ## Testbenches
 
@@ -146,7 +153,7 @@ Magic writes each gate stripe as a device of its own, 215 in the core, which mak
 | startup | Low band, 0.4 V, enable edge with the 1 uA, 100 ps kick, 100 ns; 10 fixed-seed mismatch samples at typical | t90 |
 | spectrum | tt, both bands at 1.0 V, 1 ps steps | third harmonic of the tank |
 | bias | Core, bias and buffer with the tank held at vdd (the inductor's centre tap) through ammeters; en rises at 5 ns, band rises at 60 ns, en falls at 120 ns, 2 us | tail current in each band, enable edge to 90% of the tail current, tail, buffer and whole supply current 1.8 us after en falls, and the whole supply current with en high and iref open |
-| model | Block decks, the model, and the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band (see Model) | model against transistor amplitude, phase-noise estimate, start-up margin, output amplitude and common mode at the six points |
+| model | Block decks, the tail noise and Kpush decks, the model, and the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band (see Model) | model against transistor amplitude, phase-noise estimate and its three terms, Kpush, the tail current's noise, start-up margin, output amplitude and common mode at the six points |
 | search | The model at the five corners on the extracted core, each band's curve at 10 mV steps, and band_search in Icarus around them (see Band search), once for all corners | failures and checks of the testbench, unknown output bits in reset, decision margin and centred weight at each corner |
 | cosim | The whole VCO as in the tune bench at 1.0 V, with band_search (W = 64, SETTLE = 4) compiled by Icarus and run inside ngspice through d_cosim, a divide-by-32 of outp - outn on the bench side as fdiv and a 32 MHz clk. A measuring search with a 2.26 GHz target, then a selection with a 2.64 GHz target, 4.53 us at a 5 ps step | band, error and done after each search, both counts against the run's own count over each window, the search time in clk cycles |
 | flow | band_search through the kit's stock OpenROAD flow (sky130hd) with its slow and fast Liberty corners, then each corner alone on the routed design with its parasitics, and the logic bench's reset test in Icarus on the final netlist with the kit's cell models, once for all corners | routing and antenna violations, setup and hold slack at each Liberty corner, the Gray bus's slack, area, cells, unknown output bits in reset |
@@ -160,6 +167,7 @@ Each bench runs all its points in one ngspice session, with alter and a loop, so
 - The coupling capacitor is ten times the varactor's largest capacitance, not five, and the split-varactor lever is dropped, because a split moves half the varactor's range to lower tuning voltages and raises the peak Kvco.
 - The tail carries 2.2 mA and 2.6 mA, not 2.5 and 2.9 mA, because the inductor model's parallel loss is higher than the plan's figures and 2.5 mA put the amplitude past 2.0 V at the fast corners.
 - The bias block has a kick capacitor on vbn, because the 200 uA branch alone needs 4.3 ns to bring up the tail.
+- vbn is filtered and no longer switched, en switches the tail at its cascode gates, and the tail's current devices are longer and degenerated, because the mirror's flicker noise reached the tail current and, through the frequency pushing, put the phase noise near -88 dBc/Hz at 1 MHz. The kick capacitor went with the switched vbn.
 - The tune bench corrects the varactor gates' charge per tuning point.
 - The varactor feeds are twelve segments each.
 - The core is drawn, and vtune has an 18 pF bypass inside the core. The fixed plates were first cut to re-centre the bands on the extraction, and their present size is in the entry on the plate overlap below.
@@ -194,13 +202,23 @@ W (512) and the settle time SETTLE (64 cycles) are parameters, and every count l
 
 **Timing.** At W = 512 a window is 16 us and one count is 2 MHz. After each band change the search waits SETTLE cycles (2 us), which covers the band's 50 ns settling, before it opens the window, so a measuring search takes 2 x (2 + 16) us, about 36 us. A selection raises done on the second clk edge after start.
 
-**Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 24 MHz: one to two counts of resolution and synchronizer slip (6 MHz), the varactor gate offset after a band change that the search does not wait out (6.6 MHz), and the drift of a band edge over the temperature range after the measurement (11 MHz). The band step at 1.0 V measures 123 to 134 counts (search bench), inside the 105 to 150 check.
+**Decision margin.** On the model's curves of the re-centred extraction the middle of the bands' overlap, [fH(0.4 V), fL(1.6 V)], lies at a = 0.255 (ff_hot) to 0.311 (ss_cold). With a = 37/128 the threshold lies at least 47.8 MHz inside both bands (ss_hot), against an error budget of about 28 MHz:
+
+| Error at the threshold | MHz |
+|---|---|
+| One to two counts of resolution and synchronizer slip | 6 |
+| The varactor gates' offset after a band change, which the search does not wait out | 6.6 |
+| The step of the filtered vbn after a band change, which the search does not wait out | 3.7 |
+| The drift of a band edge over the temperature range after the measurement | 11 |
+| Sum | 27.3 |
+
+The band step at 1.0 V measures 123 to 134 counts (search bench), inside the 105 to 150 check.
 
 **Clock domains.** A free-running 12-bit Gray counter (gray_counter) counts fdiv in its own domain, with an asynchronous reset whose release is synchronized to fdiv (reset_sync), so the counter stays still while fdiv is absent. Two flip-flops bring the Gray value into clk every cycle (gray_sync), where it is converted to binary. Each count is the difference of the samples at the window's opening and closing, so a stopped or missing fdiv reads 0 and raises error, and nothing has to be cleared across the domains. A stall watch compares consecutive samples during each window: fdiv gives at least two edges a clk cycle, so two equal samples mean a gap, and the search ends in error. A gap of two clk cycles (62.5 ns) or more is therefore always caught. Each count is the closing sample minus the opening sample, and the watch compares consecutive samples over exactly the counted span. fdiv gives at most three edges a clk cycle at 90 MHz, and each watched cycle must keep one, so a shorter gap across two watched cycles takes at most 4 counts, and a stop for good in the last watched cycle of the high window, or a gap reaching into the first, at most 2. A stop after the closing sample changes nothing. Such a search ends with a normal choice. The threshold (1 - a) fL + a fH then falls by at most 4 x 2 MHz x (1 - a) = 5.7 MHz for counts lost from the low window, 2.3 MHz from the high window, and 1.2 MHz for a stop at the high window's end, outside the error budget of the decision margin above but well inside the 47.8 MHz margin less that budget. The Gray bits must reach the first synchronizer stage within one fdiv period of each other. A clock-group or false-path constraint would remove those paths from timing, so the SDC must bound them with set_max_delay instead and declare only the other paths between the clocks asynchronous, with clk at 31.25 ns and fdiv at 11 ns (the VCO at 2.9 GHz).
 
 **Verification.** The search bench (`make search`, and a command bench with no corners in signoff/devtank.toml) runs the model at all five corners through the sign-off's netlists, writes each band's tuning curve at 10 mV steps into its run folder, and runs a self-checking testbench (benches/search/) in Icarus. A VCO stand-in drives fdiv at the curve's frequency at 1.0 V for the band that the logic drives, with a seeded random start phase and the varactor gate offset after each band change (6.6 MHz decaying with 20 us, run once with each sign). The testbench first checks its stand-in (the counts must be within one count of f W / 1024), then sweeps the target from 2.25 to 2.65 GHz in 2 MHz steps at each corner, in measuring searches and in selections from held counts. A choice fails when the target lies within 20 MHz of the chosen band's edge at 0.4 or 1.6 V while the other band holds it with more margin. It also runs a start while busy, a reset during a search, targets out of range on both sides, fdiv missing from reset, fdiv stopped after a good search, fdiv stopping in the last 2 us of each window and a selection before any measurement, each with its expected outputs. The reset test holds reset with fdiv stopped and with fdiv running, from time zero with every flip-flop unknown, and counts the output bits that are x or z during reset and for 24 cycles after it. The bench prints failures, checks, reset_unknown, the margin and the centred weight at each corner. The planted logic fault (tests/faults/target_bottom_refused.patch) compares the lower target limit with > instead of >=, so a 2.25 GHz target is refused, and search_failures catches it.
 
-The design's own row search_margin holds the bench's least margin over the five corners' curves at 24 MHz or more, so a weight that leaves less than the error budget inside a band fails even where no choice of the sweep goes wrong.
+The design's own row search_margin holds the bench's least margin over the five corners' curves at 28 MHz or more, so a weight that leaves less than the error budget inside a band fails even where no choice of the sweep goes wrong.
 
 **Whole circuit.** The cosim bench runs band_search on the transistors at every corner. The logic is the RTL itself, compiled by Icarus with W = 64 and SETTLE = 4 through a wrapper with one input and one output vector (logic/cosim/), and d_cosim (simulation="ivlng") runs it inside the ngspice run of the whole VCO. fdiv comes from a divide-by-32 of the difference of outp and outn, because the buffered common mode moves from 0.78 to 1.29 V over the corners, and band reaches its pin through a dac_bridge with a 100 ps edge and the 1 kOhm source. Every bridge has its delay and edge set, because XSPICE's default is 1 ns. The bench fails a wrong band after either search, an error, a missing done, or a count more than one away from the run's own count over the same window, which comes from the edges of outp - outn between the clk edges that open and close it, so that the time step's bias cancels. The measuring search takes 137 cycles at W = 64 and the run 4.53 us, about 6 minutes a corner on one thread.
 

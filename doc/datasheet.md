@@ -14,10 +14,10 @@ Only the core (pair, varactors, band switch, fixed capacitance and tail) is draw
 |---|---|---|
 | `vdd` | supply | Positive supply. The inductor centre tap is tied to vdd inside the IP. |
 | `vss` | supply | Ground and substrate. |
-| `en` | input | 1.8 V CMOS. High enables the tail and the buffer. |
+| `en` | input | 1.8 V CMOS. High enables the tail and the buffer. While en is low the bias mirror, the filtered vbn, vvar and vmid stay on, and the supply draws 0.401 to 0.452 mA over the corners (0.424 mA at tt, bias bench). |
 | `band` | input | 1.8 V CMOS. Low selects the low band, high the high band. |
 | `vtune` | input | Tuning voltage from the loop filter. An 18 pF MIM bypass (ten 30 um plates) ties it to vss inside the core. |
-| `iref` | input | Reference current of 20 uA, sunk by the bias block. |
+| `iref` | input | Reference current of 20 uA, sunk by the bias block. Turn it on with en low for at least 10 us before en rises, so that the tail's bias filter settles while it is bypassed. |
 | `outp` | output | Buffered clock to the divider. It drives 150 fF, the divider input included. |
 | `outn` | output | Complement of outp, with the same load. |
 
@@ -29,9 +29,9 @@ You can run devtank from 1.71 to 1.89 V of supply and from -40 to 85 C, with vtu
 
 | Run | Command | Report time | Verdict |
 |---|---|---|---|
-| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 12:32 UTC | PASS |
-| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 12:33 UTC | PASS |
-| model | `make datasheet` | 2026-12-25 12:43 UTC | none |
+| devtank | `signoff run signoff/devtank.toml` | 2026-12-25 14:59 UTC | PASS |
+| vco_core | `signoff run signoff/vco_core.toml` | 2026-12-25 15:00 UTC | PASS |
+| model | `make datasheet` | 2026-12-25 15:01 UTC | none |
 
 The report time is the modification time of build/signoff/NAME/report.json. The model run is the one that wrote this file.
 
@@ -41,41 +41,62 @@ The tune, startup, bias and spectrum benches simulate the whole VCO with vco_cor
 
 | Row | Limit | Unit | Worst (corner) | Least | Greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency of the low band (`band_bottom`) | at most 2.25 | GHz | 2.217 (ff_hot) | 2.067 | 2.217 | whole VCO, extracted core | devtank | met |
-| Highest frequency of the high band (`band_top`) | at least 2.65 | GHz | 2.687 (ss_hot) | 2.687 | 2.862 | whole VCO, extracted core | devtank | met |
-| Overlap of the two bands (`band_overlap`) | at least 50 | MHz | 87.12 (ss_hot) | 87.12 | 171.9 | whole VCO, extracted core | devtank | met |
-| Kvco between tuning points 0.1 V apart, either band (`kvco`) | at most 600 | MHz/V | 509.9 (ff_cold) | 460.5 | 509.9 | whole VCO, extracted core | devtank | met |
-| Tank differential amplitude, both bands, whole tuning range (`tank_amplitude`) | at least 0.5 | V | 1.189 (ss_hot) | 1.189 | 1.391 | whole VCO, extracted core | devtank | met |
-| Largest gate-source, gate-drain or drain-source voltage of a core device (`device_stress`) | at most 2 | V | 1.971 (ff_cold) | 1.797 | 1.971 | whole VCO, extracted core | devtank | met |
-| Buffered differential output amplitude at the divider input, typical corner (`output_typical`) | at least 0.2 | V | 0.6326 (tt) | 0.6326 | 0.6326 | whole VCO, extracted core | devtank | met |
-| Buffered differential output amplitude at the divider input (`output`) | at least 0.2 | V | 0.6191 (ss_cold) | 0.6191 | 0.646 | whole VCO, extracted core | devtank | met |
-| Enable edge to 90% of final buffered amplitude, low band, 0.4 V tuning (`startup_time`) | at most 50 | ns | 9.361 (ss_hot) | 5.462 | 9.361 | whole VCO, extracted core | devtank | met |
-| Start-up time over fixed-seed mismatch samples (`startup_time_mismatch`) | at most 50 | ns | 7.211 (tt sample 4) | 6.085 | 7.211 | whole VCO, extracted core | devtank | met |
-| Supply current, largest over both bands and the tuning range (`supply_current`) | at most 5.2 | mA | 4.263 (tt) | 4.263 | 4.263 | whole VCO, extracted core | devtank | met |
-| Model tank amplitude against the extracted core, three tuning points per band (`model_amplitude`) | at most 15 | % | 8.871 (tt) | 8.871 | 8.871 | model against the extracted core | devtank | met |
-| Phase noise at 1 MHz offset, model estimate from .noise device noise (stretch) (`phase_noise`) | at most -110 | dBc/Hz | -117.5 (ff_cold) | -118.2 | -117.5 | model estimate | devtank | met |
-| Third harmonic of the tank voltage (stretch) (`third_harmonic`) | at most -25 | dBc | -33.69 (tt) | -33.69 | -33.69 | whole VCO, extracted core | devtank | met |
+| Lowest frequency of the low band (`band_bottom`) | at most 2.25 | GHz | 2.219 (ff_hot) | 2.07 | 2.219 | whole VCO, extracted core | devtank | met |
+| Highest frequency of the high band (`band_top`) | at least 2.65 | GHz | 2.69 (ss_hot) | 2.69 | 2.862 | whole VCO, extracted core | devtank | met |
+| Overlap of the two bands (`band_overlap`) | at least 50 | MHz | 87.61 (ss_hot) | 87.61 | 169.4 | whole VCO, extracted core | devtank | met |
+| Kvco between tuning points 0.1 V apart, either band (`kvco`) | at most 600 | MHz/V | 513 (ff_cold) | 470.1 | 513 | whole VCO, extracted core | devtank | met |
+| Tank differential amplitude, both bands, whole tuning range (`tank_amplitude`) | at least 0.5 | V | 1.207 (ss_hot) | 1.207 | 1.399 | whole VCO, extracted core | devtank | met |
+| Largest gate-source, gate-drain or drain-source voltage of a core device (`device_stress`) | at most 2 | V | 1.97 (ff_cold) | 1.798 | 1.97 | whole VCO, extracted core | devtank | met |
+| Buffered differential output amplitude at the divider input, typical corner (`output_typical`) | at least 0.2 | V | 0.6287 (tt) | 0.6287 | 0.6287 | whole VCO, extracted core | devtank | met |
+| Buffered differential output amplitude at the divider input (`output`) | at least 0.2 | V | 0.6213 (ss_hot) | 0.6213 | 0.6334 | whole VCO, extracted core | devtank | met |
+| Enable edge to 90% of final buffered amplitude, low band, 0.4 V tuning (`startup_time`) | at most 50 | ns | 10.38 (ss_hot) | 4.617 | 10.38 | whole VCO, extracted core | devtank | met |
+| Start-up time over fixed-seed mismatch samples (`startup_time_mismatch`) | at most 50 | ns | 7.458 (tt sample 4) | 5.268 | 7.458 | whole VCO, extracted core | devtank | met |
+| Supply current, largest over both bands and the tuning range (`supply_current`) | at most 5.2 | mA | 4.226 (tt) | 4.226 | 4.226 | whole VCO, extracted core | devtank | met |
+| Model tank amplitude against the extracted core, three tuning points per band (`model_amplitude`) | at most 15 | % | 10.36 (tt) | 10.36 | 10.36 | model against the extracted core | devtank | met |
+| Phase noise at 1 MHz offset, model estimate from .noise device noise (stretch) (`phase_noise`) | at most -110 | dBc/Hz | -115 (ff_cold) | -117.3 | -115 | model estimate | devtank | met |
+| Third harmonic of the tank voltage (stretch) (`third_harmonic`) | at most -25 | dBc | -33.35 (tt) | -33.35 | -33.35 | whole VCO, extracted core | devtank | met |
 | Band search around the model at all five corners' tuning curves: wrong choices and wrong outputs in the bench's cases (`search_failures`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus around the model's curves | devtank | met |
 | Band search output bits unknown or floating during and after reset in Icarus (`search_reset_unknown`) | at most 0 |  | 0 (tt) | 0 | 0 | logic in Icarus | devtank | met |
 | Band search acting on the whole circuit in ngspice: wrong band or count (`search_transistors`) | at most 0 |  | 0 (tt) | 0 | 0 | whole VCO, extracted core, RTL in d_cosim | devtank | met |
 | Routing and antenna violations of the band search after the OpenROAD flow (`flow_violations`) | at most 0 |  | 0 (tt) | 0 | 0 | stock OpenROAD flow | devtank | met |
 | Worst setup or hold slack of the band search at the slow Liberty corner with a 5% derate (`slack_slow`) | at least 0 | ns | 0.336 (tt) | 0.336 | 0.336 | stock OpenROAD flow, slow Liberty | devtank | met |
 | Worst setup or hold slack of the band search at the fast Liberty corner with a 5% derate (`slack_fast`) | at least 0 | ns | 0.177 (tt) | 0.177 | 0.177 | stock OpenROAD flow, fast Liberty | devtank | met |
-| Frequency 50 ns after a band change against the settled point, 1.0 V, the worse of low to high and high to low (`band_change_settling`) | at most 1 | % | 0.5343 (ss_cold) | 0.1871 | 0.5343 | whole VCO, extracted core | devtank | met |
-| Least distance of the band search's threshold inside both bands on the model's tuning curves, five corners (`search_margin`) | at least 24 | MHz | 47.79 (tt) | 47.79 | 47.79 | logic bench, model's curves | devtank | met |
+| Frequency 50 ns after a band change against the settled point, 1.0 V, the worse of low to high and high to low (`band_change_settling`) | at most 1 | % | 0.4563 (ss_cold) | 0.02692 | 0.4563 | whole VCO, extracted core | devtank | met |
+| Least distance of the band search's threshold inside both bands on the model's tuning curves, five corners (`search_margin`) | at least 28 | MHz | 48.91 (tt) | 48.91 | 48.91 | logic bench, model's curves | devtank | met |
 | Band search output bits unknown or floating during and after reset in Icarus, on the flow's netlist (`flow_reset_unknown`) | at most 0 |  | 0 (tt) | 0 | 0 | flow netlist in Icarus | devtank | met |
-| Varactor gate mean against vvar over the last 10 ns of each tuning point (`gate_settling`) | at most 3 | mV | 1.486 (ss_cold) | 0.6226 | 1.486 | whole VCO, extracted core | devtank | met |
-| Ripple on the tuning pin behind the 1 kOhm source, peak to peak over the last 10 ns of each tuning point (`vtune_ripple`) | at most 10 | mV | 9.508 (ff_cold) | 5.492 | 9.508 | whole VCO, extracted core | devtank | met |
-| Tail current in the low band, within 5% of its 2.6 mA design value (`tail_current_low`) | 2.47 to 2.73 | mA | 2.525 (ss_cold) | 2.525 | 2.667 | whole VCO, extracted core | devtank | met |
-| Tail current in the high band, within 5% of its 2.2 mA design value (`tail_current_high`) | 2.09 to 2.31 | mA | 2.262 (ff_hot) | 2.138 | 2.262 | whole VCO, extracted core | devtank | met |
-| Enable edge to 90% of the low-band tail current (`tail_enable`) | at most 3 | ns | 0.9238 (ss_cold) | 0.7077 | 0.9238 | whole VCO, extracted core | devtank | met |
-| Tail current with en low (`tail_off`) | at most 1 | uA | 0.1699 (ss_cold) | 0.006001 | 0.1699 | whole VCO, extracted core | devtank | met |
-| Buffer current with en low (`buffer_off`) | at most 1 | uA | 0.007422 (ss_hot) | 0.004857 | 0.007422 | whole VCO, extracted core | devtank | met |
-| Highest frequency of the high band at 1.6 V tuning, extracted core with the inductor model, the bias block and the buffer as its load (`core_band_top`) | at least 2.65 | GHz | 2.671 (ss_hot) | 2.671 | 2.836 | extracted layout alone | vco_core | met |
+| Phase noise at 1 MHz from the tail current's noise through the frequency pushing, model estimate, worst tuning point (`push_noise`) | at most -114 | dBc/Hz | -116.7 (ff_cold) | -121.2 | -116.7 | whole VCO, extracted core | devtank | met |
+| Varactor gate mean against vvar over the last 10 ns of each tuning point (`gate_settling`) | at most 3 | mV | 1.488 (ss_cold) | 0.6077 | 1.488 | whole VCO, extracted core | devtank | met |
+| Ripple on the tuning pin behind the 1 kOhm source, peak to peak over the last 10 ns of each tuning point (`vtune_ripple`) | at most 10 | mV | 9.548 (ff_cold) | 5.282 | 9.548 | whole VCO, extracted core | devtank | met |
+| Tail current in the low band, within 5% of its 2.6 mA design value (`tail_current_low`) | 2.47 to 2.73 | mA | 2.571 (ss_hot) | 2.571 | 2.624 | whole VCO, extracted core | devtank | met |
+| Tail current in the high band, within 5% of its 2.2 mA design value (`tail_current_high`) | 2.09 to 2.31 | mA | 2.141 (ss_hot) | 2.141 | 2.188 | whole VCO, extracted core | devtank | met |
+| Enable edge to 90% of the low-band tail current (`tail_enable`) | at most 3 | ns | 0.9 (ss_cold) | 0.2781 | 0.9 | whole VCO, extracted core | devtank | met |
+| Tail current with en low (`tail_off`) | at most 1 | uA | 0.1736 (ss_cold) | 0.003279 | 0.1736 | whole VCO, extracted core | devtank | met |
+| Buffer current with en low (`buffer_off`) | at most 1 | uA | 0.007425 (ss_hot) | 0.004858 | 0.007425 | whole VCO, extracted core | devtank | met |
+| Highest frequency of the high band at 1.6 V tuning, extracted core with the inductor model, the bias block and the buffer as its load (`core_band_top`) | at least 2.65 | GHz | 2.673 (ss_hot) | 2.673 | 2.837 | extracted layout alone | vco_core | met |
 
-The phase-noise figure is the model's estimate, and it still leaves out the tail's low-frequency noise through the frequency pushing. The tail current sets the amplitude, and the amplitude moves the frequency by up to about 100 MHz/mA, so the tail current's flicker noise puts the phase noise near -88 dBc/Hz at 1 MHz, over the -110 dBc/Hz row (design review, finding 29, whose runs are outside the sign-off). The row's status and a sign-off pass do not cover that path until the model carries it.
+The phase-noise figure is the model's estimate at 1 MHz, the sum of three terms at each of the 26 tuning points: Leeson's tank noise, the frequency modulation by the varactor gates' bias noise, and the frequency pushing by the tail current's noise, (Kpush in)^2 / (2 fm^2). Kpush comes from the whole VCO at each point with the tail current alone stepped by 1% each way (model bench, push deck), and in from .noise at the operating point with the tail current as the output. The table gives the terms at each corner's worst point, the largest Kpush of the transistors and of the model's own equations, and the tail current's noise at 1 MHz in each band (devtank run, model bench). The model's equations read Kpush about a quarter low, because they carry only the varactor's large-signal capacitance, so the estimate takes the transistors' figure.
 
-The pending list (signoff/pending) holds 1 entry with its reason: vtune_bypass_plates (tool: the sign-off refuses a project's own extraction that holds under half of Magic's capacitance, and with every MIM's double-counted plate overlap removed the core keeps 847 fF of 2380 fF, so the ten vtune bypass plates keep theirs (0.77 pF, 4% of the bypass); with them corrected too the tune bench reads 9.95 mV of vtune ripple at ff_cold against the 10 mV row (run outside CI, design notes)).
+| Corner | Worst point | Total (dBc/Hz) | Tank | Gate feed | Pushing | Kpush there (MHz/mA) | Kpush, largest (MHz/mA) | Kpush, model's equations, largest (MHz/mA) | Tail noise, low band (pA/rtHz) | Tail noise, high band (pA/rtHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | high, 1.3 V | -116.2 | -120.3 | -130.1 | -118.7 | 85.5 | 85.5 | 64.0 | 21.0 | 19.2 |
+| ss_hot | high, 1.3 V | -117.3 | -119.9 | -131.7 | -121.2 | 69.2 | 69.2 | 53.0 | 19.4 | 17.9 |
+| ss_cold | high, 1.3 V | -117.3 | -121.0 | -132.5 | -120.1 | 84.2 | 84.2 | 63.9 | 18.3 | 16.7 |
+| ff_hot | high, 1.3 V | -115.3 | -119.7 | -128.1 | -117.6 | 87.1 | 87.1 | 64.8 | 23.4 | 21.3 |
+| ff_cold | high, 1.3 V | -115.0 | -120.8 | -128.6 | -116.7 | 103.0 | 103.0 | 75.6 | 22.1 | 20.1 |
+
+The largest sources of the tail current's noise at 1 MHz at tt in the high band are below (model bench, .noise at the operating point). The legs' own flicker noise leads, because the filter on vbn takes the mirror's noise down about 200 times at 1 MHz and the degeneration divides every gate-borne term by about 2.3.
+
+| Instance | Noise (pA/rtHz) | Share of the power | Device |
+|---|---|---|---|
+| `xcore.x5` | 16.8 | 76.4% | nfet_01v8 330/1.5, gate vbn |
+| `xbias.xfilter` | 3.2 | 2.8% | res_high_po 0.35/800 |
+| `xcore.x39` | 2.5 | 1.7% | res_high_po_1p41 3.1 |
+| `xcore.x43` | 2.5 | 1.7% | res_high_po_1p41 3.1 |
+| `xcore.x55` | 2.5 | 1.7% | res_high_po_1p41 3.1 |
+| `xcore.x126` | 2.5 | 1.7% | res_high_po_1p41 3.1 |
+
+
+The pending list (signoff/pending) holds 2 entries with their reasons: vtune_bypass_plates (tool: the sign-off refuses a project's own extraction that holds under half of Magic's capacitance, and with every MIM's double-counted plate overlap removed the core keeps 847 fF of 2380 fF, so the ten vtune bypass plates keep theirs (0.77 pF, 4% of the bypass); with them corrected too the tune bench reads 9.95 mV of vtune ripple at ff_cold against the 10 mV row (run outside CI, design notes)); vbn_filter_shorted_phase_noise (tool: the sign-off judges no stretch row, so a planted fault against phase_noise ends as "the check judged nothing" and can never be caught; an own check of the model's tail deck (python -m devtank.model tail, the tail current's noise at 1 MHz at tt against its 28 pA/rtHz budget) catches the same fault (tests/faults/vbn_filter_shorted.patch) instead, in seconds where the model bench at five corners would take about 12 minutes of the faults stage).
 
 ## Operation
 
@@ -83,44 +104,44 @@ The supply current and the output amplitude below come from the tune bench at it
 
 | Corner | Supply, low band (mA) | Supply, high band (mA) | Output amplitude, least (V at GHz) | Output amplitude, greatest (V at GHz) | Output common mode (V) |
 |---|---|---|---|---|---|
-| tt | 4.242 to 4.263 | 3.852 to 3.877 | 0.633 at 2.635 | 0.748 at 2.140 | 0.947 to 1.12 |
-| ss_hot | 4.229 to 4.245 | 3.837 to 3.861 | 0.627 at 2.519 | 0.724 at 2.072 | 0.798 to 0.961 |
-| ss_cold | 4.134 to 4.156 | 3.752 to 3.782 | 0.619 at 2.566 | 0.734 at 2.068 | 0.781 to 0.96 |
-| ff_hot | 4.364 to 4.382 | 3.964 to 3.985 | 0.646 at 2.706 | 0.760 at 2.217 | 1.12 to 1.28 |
-| ff_cold | 4.244 to 4.269 | 3.855 to 3.884 | 0.630 at 2.749 | 0.755 at 2.208 | 1.12 to 1.3 |
+| tt | 4.206 to 4.227 | 3.816 to 3.842 | 0.629 at 2.638 | 0.747 at 2.143 | 0.949 to 1.12 |
+| ss_hot | 4.169 to 4.185 | 3.784 to 3.807 | 0.621 at 2.522 | 0.726 at 2.074 | 0.801 to 0.957 |
+| ss_cold | 4.186 to 4.207 | 3.798 to 3.828 | 0.626 at 2.564 | 0.749 at 2.070 | 0.788 to 0.963 |
+| ff_hot | 4.259 to 4.278 | 3.863 to 3.886 | 0.633 at 2.714 | 0.748 at 2.219 | 1.12 to 1.27 |
+| ff_cold | 4.241 to 4.268 | 3.845 to 3.877 | 0.630 at 2.706 | 0.756 at 2.210 | 1.12 to 1.3 |
 
 The table below gives the amplitude against frequency at tt. Amplitudes are differential peak values, across tp and tn for the tank and across outp and outn for the output.
 
 | Band | vtune (V) | Frequency (GHz) | Tank (V) | Output (V) |
 |---|---|---|---|---|
-| low | 0.4 | 2.140 | 1.292 | 0.748 |
-| low | 0.7 | 2.221 | 1.324 | 0.702 |
-| low | 1.0 | 2.332 | 1.374 | 0.676 |
-| low | 1.3 | 2.423 | 1.493 | 0.693 |
-| low | 1.6 | 2.469 | 1.577 | 0.704 |
-| high | 0.4 | 2.342 | 1.352 | 0.705 |
-| high | 0.7 | 2.448 | 1.387 | 0.662 |
-| high | 1.0 | 2.591 | 1.445 | 0.634 |
-| high | 1.3 | 2.708 | 1.582 | 0.638 |
-| high | 1.6 | 2.774 | 1.697 | 0.644 |
+| low | 0.4 | 2.143 | 1.303 | 0.747 |
+| low | 0.7 | 2.221 | 1.319 | 0.699 |
+| low | 1.0 | 2.333 | 1.357 | 0.672 |
+| low | 1.3 | 2.424 | 1.481 | 0.691 |
+| low | 1.6 | 2.470 | 1.573 | 0.701 |
+| high | 0.4 | 2.344 | 1.355 | 0.703 |
+| high | 0.7 | 2.448 | 1.376 | 0.659 |
+| high | 1.0 | 2.593 | 1.422 | 0.629 |
+| high | 1.3 | 2.711 | 1.563 | 0.634 |
+| high | 1.6 | 2.777 | 1.685 | 0.641 |
 
-When en rises, the tail reaches 90% of its current within 0.783 ns at tt and 0.9238 ns (ss_cold) at worst, against a 3 ns limit. The buffered output reaches 90% of its final amplitude 7.11 ns after the enable edge at tt and 9.361 ns (ss_hot) at worst, against 50 ns.
+When en rises, the tail reaches 90% of its current within 0.484 ns at tt and 0.9 ns (ss_cold) at worst, against a 3 ns limit. The buffered output reaches 90% of its final amplitude 6.7 ns after the enable edge at tt and 10.38 ns (ss_hot) at worst, against 50 ns.
 
 ![start-up at tt](plots/startup.png)
 
-Driven from a 1 kOhm source, vtune ripples by at most 9.508 mV (ff_cold) peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is 509.9 MHz/V (ff_cold), against 600 MHz/V.
+Driven from a 1 kOhm source, vtune ripples by at most 9.548 mV (ff_cold) peak to peak, against a 10 mV limit. The largest Kvco between tuning points 0.1 V apart is 513 MHz/V (ff_cold), against 600 MHz/V.
 
-After a change of the band pin, the frequency is within 0.5343% (ss_cold) of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). From high to low the switch passes its lossy half-on state while the extra tail leg's gate is still rising, so the tank dips further that way. A frequency search must therefore wait at least 50 ns after each band change.
+After a change of the band pin, the frequency is within 0.4563% (ss_cold) of its settled value 50 ns after the band edge, against a 1% limit, the worse of the two directions at 1.0 V. The table gives both directions and the least differential tank amplitude through each change (tune bench, devtank run). Each change passes the band switch through its lossy half-on state, so the tank dips briefly. A frequency search must therefore wait at least 50 ns after each band change.
 
 | Corner | Low to high, error at 50 ns (%) | Low to high, least tank (V) | High to low, error at 50 ns (%) | High to low, least tank (V) |
 |---|---|---|---|---|
-| tt | 0.105 | 0.767 | 0.338 | 0.621 |
-| ss_hot | 0.19 | 0.639 | 0.374 | 0.529 |
-| ss_cold | 0.374 | 0.657 | 0.534 | 0.522 |
-| ff_hot | 0.0536 | 0.87 | 0.187 | 0.757 |
-| ff_cold | 0.00123 | 0.89 | 0.254 | 0.727 |
+| tt | 0.0269 | 0.752 | 0.00109 | 0.726 |
+| ss_hot | 0.137 | 0.633 | 0.00316 | 0.619 |
+| ss_cold | 0.456 | 0.661 | 0.0001 | 0.627 |
+| ff_hot | 0.133 | 0.849 | 0.00317 | 0.864 |
+| ff_cold | 0.0958 | 0.884 | 0.0188 | 0.854 |
 
-The tank's least amplitude through a change is 0.522 V (ss_cold, high to low), above the 0.5 V that the tank amplitude row sets for the settled tank.
+The tank's least amplitude through a change is 0.619 V (ss_hot, high to low), above the 0.5 V that the tank amplitude row sets for the settled tank.
 
 The varactor gates float on their 2.4 MOhm feeds with about 8 pF, a time constant near 20 us. After the enable edge or a band change their rectified offset decays over about 100 us, and until then the frequency can differ from its settled value by up to 6.6 MHz (ff_cold, high band, 0.9 V). That figure comes from the study in the architecture document (Notes for the band search), which no sign-off row repeats. A frequency search must wait about 100 us after enable or a band change before it counts, or allow up to 6.6 MHz of error.
 
@@ -142,19 +163,19 @@ band_search (logic/band_search/, SystemVerilog for sky130_fd_sc_hd) picks the ba
 | `error` | output | 1 | Set with done when the target is out of range, a count is outside 1000 to 1500, the high count minus the low count is outside 105 to 150, fdiv paused for two clk cycles (62.5 ns) or more during a window, or a selection finds no valid held counts. band then returns to its value from before the search. |
 | `count_low`, `count_high` | output | 12 | The counts of the last measuring search. |
 
-From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
+From at least 100 us before a measuring start until done, you must hold en high, iref on, the prescaler at exactly 32 with its modulator stopped, and vtune at 1.0 V with the loop open. iref must also have been on with en low for at least 10 us before en rose, because the tail's bias filter is bypassed only while en is low. Otherwise allow 250 us after iref appears before a measuring start. The logic cannot tell a prescaler ratio of 31 or 33 from a corner shift, because the counts at 1.0 V spread by several percent over the corners.
 
 A shorter gap of fdiv, or a stop for good in the last three clk cycles of the high window, can end with a normal choice, because the synchronizer lags and consecutive samples still differ. fdiv gives at most three edges a clk cycle, and the stall watch needs one in every watched cycle, so such a gap takes at most 4 counts off a window, and such a stop at most 2 (the search bench's case 80 ns before the end read 2 counts fewer at tt). The threshold then falls by at most 5.7 MHz (4 counts of the low window) or 2.3 MHz (4 counts of the high window), inside the margin that the table below leaves beyond the error budget.
 
-The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 45431 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 24 MHz (count resolution, the varactor gates' offset after a band change and the drift of a band edge over temperature after the measurement).
+The search bench (devtank run) builds the model at the five corners on the extracted core and runs the logic in Icarus around each corner's tuning curves. It made 45431 checks with 0 failures, and the reset test found 0 unknown output bits. The table gives the counts at 1.0 V that the bench measured, the weight that puts the threshold in the middle of the bands' overlap, and the distance of the threshold from the nearer edge of the overlap, on the model's curves (search bench) and on the tune bench's transistor points (devtank run). The error budget at the threshold is about 28 MHz (count resolution, the varactor gates' offset and the filtered vbn's step after a band change, and the drift of a band edge over temperature after the measurement), and the row search_margin holds the model's margin at 28 MHz or more.
 
 | Corner | Low count | High count | Step (counts) | Centred weight | Margin, model (MHz) | Margin, transistors (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1158 | 1286 | 128 | 0.278 | 69.0 | 61.8 |
-| ss_hot | 1117 | 1251 | 134 | 0.293 | 47.8 | 42.1 |
-| ss_cold | 1110 | 1242 | 132 | 0.310 | 54.0 | 49.0 |
-| ff_hot | 1206 | 1331 | 125 | 0.255 | 74.8 | 68.6 |
-| ff_cold | 1201 | 1324 | 123 | 0.257 | 90.2 | 83.6 |
+| tt | 1159 | 1289 | 130 | 0.273 | 68.4 | 62.2 |
+| ss_hot | 1118 | 1252 | 134 | 0.287 | 48.9 | 42.6 |
+| ss_cold | 1110 | 1242 | 132 | 0.316 | 52.3 | 45.2 |
+| ff_hot | 1209 | 1334 | 125 | 0.239 | 72.3 | 68.0 |
+| ff_cold | 1202 | 1326 | 124 | 0.255 | 90.2 | 84.6 |
 
 ### On the transistors
 
@@ -162,11 +183,11 @@ The cosim bench (devtank run) runs the whole VCO as the tune bench does (extract
 
 | Corner | Band after measuring | Band after selection | Low count | Low count minus run | High count | High count minus run | Failures |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 1 | 145 | -0.31 | 160 | -0.53 | 0 |
-| ss_hot | 0 | 1 | 140 | -0.34 | 157 | +0.47 | 0 |
-| ss_cold | 0 | 1 | 140 | -0.22 | 156 | +0.22 | 0 |
-| ff_hot | 0 | 1 | 150 | -0.47 | 165 | +0.16 | 0 |
-| ff_cold | 0 | 1 | 150 | -0.28 | 164 | -0.44 | 0 |
+| tt | 0 | 1 | 146 | +0.62 | 161 | +0.22 | 0 |
+| ss_hot | 0 | 1 | 140 | -0.44 | 157 | +0.12 | 0 |
+| ss_cold | 0 | 1 | 140 | -0.06 | 156 | +0.28 | 0 |
+| ff_hot | 0 | 1 | 150 | -0.75 | 166 | +0.56 | 0 |
+| ff_cold | 0 | 1 | 150 | +0.00 | 165 | +0.84 | 0 |
 
 The measuring search took 137 clk cycles from the start edge to done at W = 64 and SETTLE = 4, which is 2 (W + SETTLE) + 1. At the default W = 512 and SETTLE = 64 that is 1153 cycles, 36.0 us at 32 MHz. A selection took 1 cycle (31.2 ns).
 
@@ -187,34 +208,34 @@ The bias bench (whole VCO, extracted core, devtank run) gives the currents with 
 
 | Corner | Supply, en low (uA) | Tail, en low (uA) | Buffer, en low (uA) | Supply, en high and iref open (uA) |
 |---|---|---|---|---|
-| tt | 429 | 0.00857 | 0.00614 | 129 |
-| ss_hot | 409 | 0.0118 | 0.00742 | 110 |
-| ss_cold | 407 | 0.17 | 0.00496 | 114 |
-| ff_hot | 455 | 0.0099 | 0.00719 | 149 |
-| ff_cold | 455 | 0.006 | 0.00486 | 155 |
+| tt | 424 | 0.00438 | 0.00615 | 145 |
+| ss_hot | 401 | 0.00582 | 0.00743 | 125 |
+| ss_cold | 408 | 0.174 | 0.00496 | 127 |
+| ff_hot | 445 | 0.00509 | 0.00719 | 168 |
+| ff_cold | 452 | 0.00328 | 0.00486 | 171 |
 
-The supply current with en low is 0.43 mA at tt, and it is not leakage. The bias block keeps its branches on (20 uA in the pfet diode, 20 uA in the cascode gate stack, 10 uA in the vvar stack, 200 uA in the tail branch, 40 uA in the buffer branch, 290 uA by design), with the tail branch steered to vss rather than stopped, and the vmid divider stays on. The enable edge then only steers current, so the tail reaches 90% within 3 ns, and vvar and vmid do not have to settle again. An operating-point run of the bias block alone at tt (ngspice, outside CI) gives 117 uA in the vmid divider and 20 uA in the reference, which the bench's iref source draws from vdd. With the iref pin open, behind the bench's 10 MOhm source resistor, the mirror runs at under 1% of its current, the tail and the buffer are nearly off, and the supply current falls to 129 uA at tt, nearly all of it the vmid divider. vvar then falls to about 1.0 V (same operating-point run), so after the reference returns the varactor gates need their 100 us to settle again.
+The supply current with en low is 0.42 mA at tt, and it is not leakage. The bias block keeps its branches on (20 uA in the pfet diode, 20 uA in the cascode gate stack, 10 uA in the vvar stack, 200 uA in the tail branch, 40 uA in the buffer branch, 290 uA by design), with the tail branch still running into its diode, so that vbn stays biased behind its noise filter, and the vmid divider stays on. The enable edge then only switches the tail's cascode gates, so the tail reaches 90% within 3 ns, and vbn, vvar and vmid do not have to settle again. The vbn filter settles about 150 to 200 us after the reference current appears (schematic runs outside CI). An operating-point run of the bias block alone at tt (ngspice, outside CI) gives 117 uA in the vmid divider and 20 uA in the reference, which the bench's iref source draws from vdd. With the iref pin open, behind the bench's 10 MOhm source resistor, the mirror runs at under 1% of its current, the tail and the buffer are nearly off, and the supply current falls to 145 uA at tt, nearly all of it the vmid divider. vvar then falls to about 1.0 V (same operating-point run), so after the reference returns the varactor gates need their 100 us to settle again.
 
 ## Model records
 
-Every figure in this section is a model figure. The model run of this file made them from block simulations of the extracted core at each corner, except the spot checks, which come from the model bench of the devtank run. Three of them are tied to rows of the specification: the tune bench's Kvco at 0.1 V steps (at most 600 MHz/V, row kvco), the phase noise at 1 MHz (at most -110 dBc/Hz, stretch row phase_noise) and the spot checks' amplitude difference (at most 15% at tt, row model_amplitude). The others have no limit.
+Every figure in this section is a model figure, except that the phase noise takes Kpush from the whole VCO (push deck). The model run of this file made them from block simulations of the extracted core at each corner, except the spot checks, which come from the model bench of the devtank run. Three of them are tied to rows of the specification: the tune bench's Kvco at 0.1 V steps (at most 600 MHz/V, row kvco), the phase noise at 1 MHz (at most -110 dBc/Hz, stretch row phase_noise) and the spot checks' amplitude difference (at most 15% at tt, row model_amplitude). The others have no limit.
 
 ![model tuning curves](plots/tuning.png)
 
 | Corner | Band | Frequency (GHz) | Kvco peak, 10 mV (MHz/V) | Kvco peak, 0.1 V (MHz/V) | Tune bench Kvco, 0.1 V (MHz/V) | Amplitude (V) | Start-up margin | Loaded Q | Noise factor | Phase noise at 1 MHz, worst (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | low | 2.118 to 2.459 | 395 | 395 | 377 | 1.19 to 1.52 | 3.09 to 3.97 | 8.94 to 9.79 | 6.12 to 7.31 | -119.0 at 0.9 V |
-| tt | high | 2.315 to 2.776 | 507 | 506 | 486 | 1.23 to 1.67 | 3.49 to 4.84 | 9.94 to 11.3 | 6.72 to 8.53 | -118.1 at 0.9 V |
-| ss_hot | low | 2.052 to 2.360 | 375 | 374 | 362 | 1.09 to 1.36 | 2.49 to 3.11 | 8.51 to 9.17 | 5.2 to 6.09 | -118.9 at 0.9 V |
-| ss_hot | high | 2.262 to 2.685 | 478 | 477 | 460 | 1.17 to 1.58 | 2.94 to 4.01 | 9.77 to 11.1 | 5.95 to 7.51 | -118.2 at 0.9 V |
-| ss_cold | low | 2.038 to 2.362 | 432 | 424 | 378 | 1.08 to 1.38 | 3.17 to 4.03 | 8.61 to 9.45 | 6.42 to 7.63 | -119.0 at 1.0 V |
-| ss_cold | high | 2.243 to 2.692 | 564 | 552 | 482 | 1.13 to 1.55 | 3.63 to 5.01 | 9.66 to 11 | 7.11 to 9.02 | -118.1 at 1.0 V |
-| ff_hot | low | 2.204 to 2.560 | 401 | 399 | 377 | 1.33 to 1.69 | 3.26 to 4.21 | 9.3 to 10.2 | 6.34 to 7.6 | -118.6 at 0.8 V |
-| ff_hot | high | 2.393 to 2.862 | 513 | 511 | 485 | 1.35 to 1.81 | 3.61 to 5 | 10.2 to 11.5 | 6.86 to 8.68 | -117.6 at 0.8 V |
-| ff_cold | low | 2.184 to 2.563 | 447 | 436 | 393 | 1.28 to 1.67 | 3.93 to 5.17 | 9.3 to 10.3 | 7.69 to 9.27 | -118.6 at 0.8 V |
-| ff_cold | high | 2.367 to 2.868 | 579 | 566 | 510 | 1.28 to 1.76 | 4.28 to 6.01 | 10.1 to 11.5 | 8.09 to 10.2 | -117.5 at 0.8 V |
+| tt | low | 2.119 to 2.461 | 401 | 400 | 380 | 1.18 to 1.5 | 3.09 to 3.96 | 8.94 to 9.8 | 6.11 to 7.3 | -118.2 at 1.3 V |
+| tt | high | 2.316 to 2.779 | 516 | 514 | 493 | 1.21 to 1.66 | 3.49 to 4.83 | 9.95 to 11.3 | 6.7 to 8.52 | -116.2 at 1.3 V |
+| ss_hot | low | 2.053 to 2.362 | 382 | 381 | 365 | 1.07 to 1.33 | 2.48 to 3.09 | 8.51 to 9.17 | 5.17 to 6.06 | -118.8 at 1.3 V |
+| ss_hot | high | 2.263 to 2.689 | 487 | 486 | 470 | 1.15 to 1.55 | 2.92 to 3.98 | 9.77 to 11.1 | 5.92 to 7.48 | -117.3 at 1.3 V |
+| ss_cold | low | 2.039 to 2.363 | 433 | 424 | 373 | 1.1 to 1.4 | 3.19 to 4.06 | 8.61 to 9.45 | 6.46 to 7.68 | -119.2 at 1.3 V |
+| ss_cold | high | 2.244 to 2.693 | 565 | 551 | 481 | 1.15 to 1.57 | 3.67 to 5.06 | 9.67 to 11 | 7.16 to 9.09 | -117.3 at 1.3 V |
+| ff_hot | low | 2.205 to 2.563 | 416 | 414 | 388 | 1.29 to 1.64 | 3.23 to 4.17 | 9.31 to 10.2 | 6.28 to 7.54 | -117.2 at 1.3 V |
+| ff_hot | high | 2.394 to 2.867 | 534 | 532 | 502 | 1.3 to 1.76 | 3.57 to 4.94 | 10.2 to 11.5 | 6.78 to 8.61 | -115.3 at 1.3 V |
+| ff_cold | low | 2.186 to 2.566 | 449 | 438 | 392 | 1.28 to 1.67 | 3.93 to 5.18 | 9.31 to 10.3 | 7.71 to 9.29 | -117.1 at 1.3 V |
+| ff_cold | high | 2.368 to 2.872 | 583 | 570 | 513 | 1.27 to 1.76 | 4.29 to 6.02 | 10.1 to 11.5 | 8.11 to 10.3 | -115.0 at 1.3 V |
 
-Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most 2.4% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is -117.5 dBc/Hz (ff_cold, high band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate leaves out the tail's low-frequency noise through the frequency pushing, near -88 dBc/Hz at 1 MHz and the largest term (see Specification), the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
+Frequency, Kvco and amplitude come from the sweep at 10 mV steps. The start-up margin (the pair's small-signal conductance over the tank loss), the loaded Q, the noise factor and the phase noise come from the 0.1 V points. The model's Kvco peak at 10 mV steps is at most 2.5% above its own figure at 0.1 V steps. The worst phase noise at 1 MHz is -115.0 dBc/Hz (ff_cold, high band). The estimate adds the frequency modulation by the noise of the varactor gates' bias to Leeson's tank noise. Below a few hundred kHz that modulation dominates, because the gates follow the low-frequency noise of their bias, which rises toward low offsets, so the close-in estimate climbs by about 30 dB a decade. The synthesizer's loop suppresses this part inside its bandwidth. The estimate adds the frequency pushing by the tail current's noise with the transistors' Kpush (see Specification). It leaves out the upconversion of flicker noise through the tank, the tail's noise at twice the carrier and the cyclostationary weighting of the pair's noise.
 
 ![model Kvco and amplitude](plots/kvco_amplitude.png)
 
@@ -224,36 +245,36 @@ The spot checks compare the model with the transistors of the whole VCO at the m
 
 | Corner | Band | vtune (V) | Model (GHz) | Transistors (GHz) | Difference (MHz) | Model amplitude (V) | Transistor amplitude (V) | Difference (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | low | 0.4 | 2.1177 | 2.1404 | -22.7 | 1.193 | 1.292 | -7.7 |
-| tt | low | 1.0 | 2.3155 | 2.3320 | -16.5 | 1.388 | 1.374 | +1.0 |
-| tt | low | 1.6 | 2.4592 | 2.4687 | -9.4 | 1.519 | 1.577 | -3.7 |
-| tt | high | 0.4 | 2.3154 | 2.3416 | -26.2 | 1.232 | 1.352 | -8.9 |
-| tt | high | 1.0 | 2.5737 | 2.5908 | -17.0 | 1.487 | 1.445 | +2.9 |
-| tt | high | 1.6 | 2.7756 | 2.7739 | +1.7 | 1.675 | 1.697 | -1.3 |
-| ss_hot | low | 0.4 | 2.0518 | 2.0721 | -20.4 | 1.090 | 1.189 | -8.3 |
-| ss_hot | low | 1.0 | 2.2325 | 2.2506 | -18.0 | 1.255 | 1.261 | -0.5 |
-| ss_hot | low | 1.6 | 2.3598 | 2.3731 | -13.3 | 1.358 | 1.431 | -5.1 |
-| ss_hot | high | 0.4 | 2.2622 | 2.2860 | -23.8 | 1.173 | 1.300 | -9.7 |
-| ss_hot | high | 1.0 | 2.5004 | 2.5187 | -18.3 | 1.410 | 1.388 | +1.6 |
-| ss_hot | high | 1.6 | 2.6853 | 2.6873 | -2.0 | 1.580 | 1.625 | -2.8 |
-| ss_cold | low | 0.4 | 2.0376 | 2.0675 | -30.0 | 1.081 | 1.202 | -10.1 |
-| ss_cold | low | 1.0 | 2.2200 | 2.2507 | -30.7 | 1.251 | 1.279 | -2.2 |
-| ss_cold | low | 1.6 | 2.3620 | 2.3843 | -22.4 | 1.376 | 1.471 | -6.4 |
-| ss_cold | high | 0.4 | 2.2427 | 2.2797 | -37.0 | 1.131 | 1.292 | -12.5 |
-| ss_cold | high | 1.0 | 2.4852 | 2.5204 | -35.2 | 1.361 | 1.382 | -1.6 |
-| ss_cold | high | 1.6 | 2.6916 | 2.7041 | -12.5 | 1.550 | 1.633 | -5.1 |
-| ff_hot | low | 0.4 | 2.2044 | 2.2171 | -12.7 | 1.329 | 1.391 | -4.5 |
-| ff_hot | low | 1.0 | 2.4133 | 2.4158 | -2.5 | 1.546 | 1.482 | +4.4 |
-| ff_hot | low | 1.6 | 2.5600 | 2.5558 | +4.1 | 1.685 | 1.693 | -0.4 |
-| ff_hot | high | 0.4 | 2.3933 | 2.4071 | -13.8 | 1.348 | 1.417 | -4.9 |
-| ff_hot | high | 1.0 | 2.6620 | 2.6628 | -0.8 | 1.623 | 1.519 | +6.8 |
-| ff_hot | high | 1.6 | 2.8615 | 2.8466 | +15.0 | 1.810 | 1.771 | +2.2 |
-| ff_cold | low | 0.4 | 2.1842 | 2.2076 | -23.4 | 1.284 | 1.376 | -6.7 |
-| ff_cold | low | 1.0 | 2.4018 | 2.4118 | -10.0 | 1.509 | 1.472 | +2.5 |
-| ff_cold | low | 1.6 | 2.5634 | 2.5669 | -3.4 | 1.669 | 1.703 | -2.0 |
-| ff_cold | high | 0.4 | 2.3669 | 2.3949 | -28.0 | 1.279 | 1.390 | -8.0 |
-| ff_cold | high | 1.0 | 2.6488 | 2.6590 | -10.3 | 1.552 | 1.494 | +3.9 |
-| ff_cold | high | 1.6 | 2.8685 | 2.8620 | +6.5 | 1.756 | 1.761 | -0.3 |
+| tt | low | 0.4 | 2.1187 | 2.1427 | -24.1 | 1.179 | 1.303 | -9.5 |
+| tt | low | 1.0 | 2.3181 | 2.3330 | -14.9 | 1.374 | 1.357 | +1.3 |
+| tt | low | 1.6 | 2.4614 | 2.4705 | -9.0 | 1.503 | 1.573 | -4.4 |
+| tt | high | 0.4 | 2.3165 | 2.3436 | -27.1 | 1.214 | 1.354 | -10.4 |
+| tt | high | 1.0 | 2.5773 | 2.5932 | -15.9 | 1.470 | 1.422 | +3.3 |
+| tt | high | 1.6 | 2.7791 | 2.7768 | +2.3 | 1.657 | 1.685 | -1.7 |
+| ss_hot | low | 0.4 | 2.0526 | 2.0741 | -21.5 | 1.068 | 1.207 | -11.5 |
+| ss_hot | low | 1.0 | 2.2353 | 2.2519 | -16.7 | 1.232 | 1.241 | -0.8 |
+| ss_hot | low | 1.6 | 2.3619 | 2.3751 | -13.1 | 1.332 | 1.429 | -6.8 |
+| ss_hot | high | 0.4 | 2.2631 | 2.2875 | -24.4 | 1.149 | 1.303 | -11.8 |
+| ss_hot | high | 1.0 | 2.5042 | 2.5221 | -17.9 | 1.385 | 1.361 | +1.7 |
+| ss_hot | high | 1.6 | 2.6888 | 2.6903 | -1.6 | 1.552 | 1.610 | -3.6 |
+| ss_cold | low | 0.4 | 2.0388 | 2.0703 | -31.5 | 1.096 | 1.254 | -12.6 |
+| ss_cold | low | 1.0 | 2.2200 | 2.2485 | -28.5 | 1.267 | 1.293 | -2.1 |
+| ss_cold | low | 1.6 | 2.3635 | 2.3838 | -20.4 | 1.395 | 1.505 | -7.3 |
+| ss_cold | high | 0.4 | 2.2444 | 2.2813 | -36.9 | 1.146 | 1.334 | -14.1 |
+| ss_cold | high | 1.0 | 2.4853 | 2.5185 | -33.2 | 1.376 | 1.389 | -0.9 |
+| ss_cold | high | 1.6 | 2.6934 | 2.7024 | -8.9 | 1.570 | 1.655 | -5.1 |
+| ff_hot | low | 0.4 | 2.2050 | 2.2190 | -14.0 | 1.288 | 1.368 | -5.9 |
+| ff_hot | low | 1.0 | 2.4187 | 2.4197 | -1.0 | 1.505 | 1.434 | +5.0 |
+| ff_hot | low | 1.6 | 2.5635 | 2.5599 | +3.6 | 1.639 | 1.656 | -1.1 |
+| ff_hot | high | 0.4 | 2.3938 | 2.4092 | -15.4 | 1.300 | 1.388 | -6.3 |
+| ff_hot | high | 1.0 | 2.6694 | 2.6695 | -0.1 | 1.576 | 1.467 | +7.4 |
+| ff_hot | high | 1.6 | 2.8672 | 2.8532 | +14.0 | 1.758 | 1.726 | +1.9 |
+| ff_cold | low | 0.4 | 2.1855 | 2.2097 | -24.2 | 1.284 | 1.399 | -8.3 |
+| ff_cold | low | 1.0 | 2.4037 | 2.4095 | -5.7 | 1.510 | 1.457 | +3.7 |
+| ff_cold | low | 1.6 | 2.5655 | 2.5661 | -0.6 | 1.671 | 1.709 | -2.2 |
+| ff_cold | high | 0.4 | 2.3684 | 2.3967 | -28.3 | 1.274 | 1.405 | -9.4 |
+| ff_cold | high | 1.0 | 2.6515 | 2.6584 | -6.8 | 1.548 | 1.474 | +5.0 |
+| ff_cold | high | 1.6 | 2.8716 | 2.8621 | +9.5 | 1.755 | 1.756 | -0.0 |
 
 ## Silicon varactor loss
 
@@ -261,13 +282,42 @@ The kit's nfet_01v8 model has rgatemod = 0 and trnqsmod = 0, so no simulation ab
 
 | Band | vtune (V) | Varactor loss (kOhm) | Amplitude without (V) | Amplitude with (V) | Change (%) | Start-up margin without | Start-up margin with |
 |---|---|---|---|---|---|---|---|
-| low | 0.4 | 10.47 | 1.193 | 1.111 | -6.9 | 3.09 | 2.90 |
-| low | 0.8 | 1.40 | 1.318 | 0.815 | -38.1 | 3.37 | 2.17 |
-| low | 1.0 | 37.75 | 1.388 | 1.359 | -2.1 | 3.80 | 3.71 |
-| low | 1.6 | 223.31 | 1.519 | 1.513 | -0.4 | 3.97 | 3.95 |
-| high | 0.4 | 8.76 | 1.232 | 1.113 | -9.7 | 3.49 | 3.18 |
-| high | 0.8 | 1.16 | 1.397 | 0.728 | -47.9 | 3.89 | 2.15 |
-| high | 1.0 | 36.52 | 1.487 | 1.447 | -2.7 | 4.57 | 4.43 |
-| high | 1.6 | 177.34 | 1.675 | 1.665 | -0.6 | 4.84 | 4.80 |
+| low | 0.4 | 10.46 | 1.179 | 1.098 | -6.9 | 3.09 | 2.89 |
+| low | 0.8 | 1.39 | 1.303 | 0.806 | -38.1 | 3.36 | 2.16 |
+| low | 1.0 | 37.74 | 1.374 | 1.344 | -2.2 | 3.80 | 3.71 |
+| low | 1.6 | 222.93 | 1.503 | 1.497 | -0.4 | 3.96 | 3.95 |
+| high | 0.4 | 8.75 | 1.214 | 1.097 | -9.7 | 3.49 | 3.17 |
+| high | 0.8 | 1.16 | 1.379 | 0.719 | -47.9 | 3.89 | 2.14 |
+| high | 1.0 | 36.51 | 1.470 | 1.430 | -2.7 | 4.56 | 4.42 |
+| high | 1.6 | 176.91 | 1.657 | 1.646 | -0.6 | 4.83 | 4.80 |
 
-At 0.4 V the estimate lowers the amplitude by 6.9 to 9.7%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to 1.16 to 1.4 kOhm and the amplitude falls by 38 to 48%, close to half. In the low band the loss is least at 0.85 V (0.95 kOhm), where the amplitude falls from 1.337 V to 0.692 V. In the high band the loss is least at 0.84 V (0.85 kOhm), where the amplitude falls from 1.418 V to 0.616 V. The peak Kvco at 10 mV steps rises from 395 to 633 MHz/V in the low band and from 507 to 913 MHz/V in the high band. The estimate is likely to overstate the loss under a large swing, but this has not been checked, so it stays a risk for silicon.
+At 0.4 V the estimate lowers the amplitude by 6.9 to 9.7%, and the start-up margin falls by the same ratio as the conductance grows. At mid-tuning the estimate is taken at the mean gate bias, where the channel is barely inverted. At 0.8 V the loss drops to 1.16 to 1.39 kOhm and the amplitude falls by 38 to 48%, close to half. In the low band the loss is least at 0.85 V (0.95 kOhm), where the amplitude falls from 1.323 V to 0.685 V. In the high band the loss is least at 0.84 V (0.85 kOhm), where the amplitude falls from 1.400 V to 0.608 V. The peak Kvco at 10 mV steps rises from 401 to 639 MHz/V in the low band and from 516 to 922 MHz/V in the high band. The estimate takes the channel's resistance at the mean gate bias and applies it to the whole swing, so it overstates the loss under a large swing, as the study below shows.
+
+### Non-quasi-static runs
+
+The study `make nqs` (devtank/nqs.py, outside the sign-off, last run 2026-12-25 14:50 UTC) reruns the tune bench's points at 0.4, 0.7, 0.8, 0.9 and 1.6 V in both bands at tt and ff_cold, on the whole VCO with the extracted core, with the two varactors' BSIM4 devices switched to trnqsmod = 1 by an alter in the study's deck. Each run reads the switch back from both devices. A second run cuts each varactor finger into three series devices of a third of its length, which puts the channel's distributed resistance into the quasi-static model, and compares them with the same three devices whose ends are all tied to vtune. The table gives the amplitude without and with the switch, and the frequency's rise with it. These figures have no limit.
+
+| Corner | Band | vtune (V) | Amplitude, quasi-static (V) | Amplitude, trnqsmod = 1 (V) | Change (%) | Change, split channel (%) | Frequency change (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | low | 0.4 | 1.303 | 1.208 | -7.3 | -8.4 | +6 |
+| tt | low | 0.7 | 1.319 | 1.128 | -14.4 | -9.6 | +23 |
+| tt | low | 0.8 | 1.323 | 1.122 | -15.2 | -8.1 | +39 |
+| tt | low | 0.9 | 1.335 | 1.139 | -14.7 | -5.9 | +58 |
+| tt | low | 1.6 | 1.573 | 1.617 | +2.8 | +4.5 | +80 |
+| tt | high | 0.4 | 1.354 | 1.225 | -9.6 | -10.7 | +9 |
+| tt | high | 0.7 | 1.376 | 1.121 | -18.5 | -11.5 | +36 |
+| tt | high | 0.8 | 1.383 | 1.115 | -19.4 | -9.7 | +61 |
+| tt | high | 0.9 | 1.397 | 1.138 | -18.6 | -7.2 | +92 |
+| tt | high | 1.6 | 1.685 | 1.726 | +2.5 | +5.4 | +117 |
+| ff_cold | low | 0.4 | 1.399 | 1.314 | -6.1 | -6.8 | +6 |
+| ff_cold | low | 0.7 | 1.416 | 1.261 | -10.9 | -8.5 | +28 |
+| ff_cold | low | 0.8 | 1.421 | 1.259 | -11.4 | -7.8 | +43 |
+| ff_cold | low | 0.9 | 1.434 | 1.273 | -11.2 | -6.2 | +61 |
+| ff_cold | low | 1.6 | 1.709 | 1.758 | +2.9 | +5.3 | +86 |
+| ff_cold | high | 0.4 | 1.405 | 1.296 | -7.8 | -8.6 | +9 |
+| ff_cold | high | 0.7 | 1.427 | 1.226 | -14.1 | -10.5 | +40 |
+| ff_cold | high | 0.8 | 1.435 | 1.224 | -14.7 | -9.7 | +64 |
+| ff_cold | high | 0.9 | 1.449 | 1.242 | -14.3 | -7.8 | +92 |
+| ff_cold | high | 1.6 | 1.756 | 1.806 | +2.8 | +5.9 | +121 |
+
+From 0.7 to 0.9 V, where the channel is weakly inverted, the non-quasi-static runs take 11 to 19% off the tank amplitude, and the split channel 6 to 11%, against the estimate's 38 to 48% at 0.8 V above. The channel that lags the gate builds less capacitance toward high vtune, so the frequency rises by up to 121 MHz at 1.6 V and Kvco between 0.1 V points near 0.8 V rises from 380 to 573 MHz/V (tt, low band), from 493 to 797 MHz/V (tt, high band), from 392 to 572 MHz/V (ff_cold, low band), from 513 to 794 MHz/V (ff_cold, high band), over the 600 MHz/V row in the high band. BSIM4's non-quasi-static model here is a single relaxation time with the kit's default coefficients, not fitted to measurements of this kit, and the three-device split is coarse, so the runs give the direction and size of the effect, not a silicon prediction. They leave out ss corners, phase noise and the start-up margin with the switch on. The risk for silicon is therefore a Kvco of up to 797 MHz/V near 0.8 V and band tops up to 121 MHz higher, which the band search's margin, taken from quasi-static curves, does not carry. The channel's time constant scales with the square of its length, and a varactor of L = 0.25 um (about 432 um wide for the same capacitance swing) would raise its Q at 0.8 V from 5.4 to 19.9 (tt) and cut the loss in proportion, at a cost of 6.3 to 8.3% of each band's range after the fixed capacitance is trimmed (design notes).

@@ -126,3 +126,19 @@ The model reads the amplitude 4 to 10% low at 0.4 V tuning, and a 1 pF capacitor
 ## The sizing's stress ceiling read as a failure
 
 make size printed "ceiling 1.7 V: FAILS" for the committed high band (1.754 V predicted at 2.2 mA), and CI printed that line although no row failed. The ceiling is the sizing's proxy for device stress, the tank's peak swing on the pair's drain, and it runs high against the transistors, which put the pair at 1.84 V at most against the 2.0 V row (tune bench). The tail stays at 2.2 mA, the value that the tail current rows are set around, because the transistors meet the stress row with 0.16 V to spare. The line now calls the ceiling a proxy for device_stress and prints the tune bench's largest pair stress from the last sign-off run beside it, and CI runs make size after the sign-off so that the figure is there.
+
+## The tail current carried the mirror's flicker noise
+
+The tail current sets the amplitude and the amplitude moves the frequency, so the tail current's noise near the offset becomes phase noise. Its noise at 1 MHz was 944 pA/rtHz at tt (.noise at the operating point, tail current as output), 85% from the 4/1 um reference pair multiplied by 110 into the tail, which puts the pushing term near -88 dBc/Hz. The fix has four parts. vbn is fed through an 800 kOhm filter onto 36 pF of nfet gate (a pole near 4.9 kHz with the tail's gates) and is never switched. The tail's current devices are degenerated (90 Ohm under the main leg, about 0.2 V), which divides every noise term that reaches their gates by about 2.3, and are 1.5 um long. en now switches the tail at its cascode gates from a filtered node of their own. The tail current's noise at 1 MHz is 16.7 to 21.3 pA/rtHz over the five corners on the schematic (.noise deck with the tank held at vdd, high band, 1.0 V, outside CI), against a budget of 28.
+
+## Slips met while quieting the tail
+
+The old 1/1.1 um triode replica put the current devices' drains at 0.29 V, which left the degenerated devices in triode (2.06 mA and 226 pA/rtHz), so the replica's triode device is now 1/4 um. An nfet alone passing vbc to the low-band cascode gave it only gsw less a threshold, and tail_current_low fell to 2.352 mA at ss_cold, so a pfet on band (body on vbc) makes it a transmission gate. The pfet cascode that steered the 200 uA branch sat in triode once vbn's branch ran at about 1.1 V and left the branch 1.5% short, so it was removed. The cascode-gate stack added 5 to 8 pA/rtHz through the switched cascode gates until a 100 kOhm and 15.5 pF low-pass was put ahead of them. With the reference pair still 4/1 um the total was 26 to 32.5 pA/rtHz, and a 16/4 um pair was worse through its thermal noise at the higher gm, so the pair is 4/4 um.
+
+## The enable lifted the filtered vbn
+
+Turning the cascodes on takes the current devices from triode to saturation, and their channels give up about 1.4 pC, which lifted the filtered vbn by 32 mV and the tail current by 7% (tail_current_low 2.723 mA at tt) for tens of microseconds. A 0.65 pF capacitor from enb to vbn takes the same charge back at the same edge, and what remains is at most 0.9% of the tail current about 1 us after the edge.
+
+## The varactor's channel lags at 2.4 GHz
+
+The kit's nfet_01v8 model is quasi-static by default, so no sign-off run sees the varactor's channel resistance. The study `make nqs` (outside CI) reruns five tuning points of each band at tt and ff_cold with trnqsmod = 1 on both varactors, read back from each device in every run, and again with each finger split into three series devices. Near 0.8 V the non-quasi-static runs take 11 to 19% off the tank amplitude and the split channel 6 to 11%, well under the 38 to 48% of the small-signal estimate, which applies the channel's resistance at the mean gate bias to the whole swing. The larger effect is on the capacitance. The channel that lags the gate builds less capacitance toward high vtune, so Kvco between 0.1 V points near 0.8 V rises to about 797 MHz/V in the high band (tt and ff_cold), over the 600 MHz/V row, and the band tops rise by up to 121 MHz. BSIM4's non-quasi-static model here is a single relaxation time with the kit's default coefficients, not fitted to this kit, so these figures are a risk for silicon rather than a prediction. The varactor is unchanged, and the remedy is recorded as an attempt (doc/attempts/varactor_channel-1.md).
