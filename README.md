@@ -74,7 +74,7 @@ The core (`make layout`, layout/vco_core.py) is clean in Magic's and KLayout's D
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | The inductor centre tap is tied to vdd inside the IP. |
-| en | input | 1.8 V CMOS | High enables the tail and the buffer. The bias mirror, vvar and vmid stay on while en is low, about 0.43 mA at tt (bias bench). |
+| en | input | 1.8 V CMOS | High enables the tail and the buffer. The bias mirror, the filtered vbn, vvar and vmid stay on while en is low, and the supply draws 0.40 to 0.45 mA (0.42 mA at tt, bias bench). |
 | band | input | 1.8 V CMOS | Low selects the low band. The frequency is within 1% 50 ns after a change and settles its last few MHz over about 100 us. |
 | vtune | input | 0.4 to 1.6 V | Loop-filter output. 18 pF to vss inside the core. Behind a 1 kOhm source it ripples by at most 9.5 mV peak to peak (tune bench, ff_cold). |
 | iref | input | 20 uA | Sunk by the bias block. Turn it on with en low for at least 10 us before en rises, so that the tail's bias filter settles while it is bypassed. |

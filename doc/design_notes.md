@@ -142,3 +142,11 @@ Turning the cascodes on takes the current devices from triode to saturation, and
 ## The varactor's channel lags at 2.4 GHz
 
 The kit's nfet_01v8 model is quasi-static by default, so no sign-off run sees the varactor's channel resistance. The study `make nqs` (outside CI) reruns five tuning points of each band at tt and ff_cold with trnqsmod = 1 on both varactors, read back from each device in every run, and again with each finger split into three series devices. Near 0.8 V the non-quasi-static runs take 11 to 19% off the tank amplitude and the split channel 6 to 11%, well under the 38 to 48% of the small-signal estimate, which applies the channel's resistance at the mean gate bias to the whole swing. The larger effect is on the capacitance. The channel that lags the gate builds less capacitance toward high vtune, so Kvco between 0.1 V points near 0.8 V rises to about 797 MHz/V in the high band (tt and ff_cold), over the 600 MHz/V row, and the band tops rise by up to 121 MHz. BSIM4's non-quasi-static model here is a single relaxation time with the kit's default coefficients, not fitted to this kit, so these figures are a risk for silicon rather than a prediction. The varactor is unchanged, and the remedy is recorded as an attempt (doc/attempts/varactor_channel-1.md).
+
+## The filter's bypass could not pass vbn at ss_cold
+
+A filter on vbn alone settles for about 200 us after the reference appears, so an nfet on enb was first put across its resistor to bypass it while en is low. In a power-up run (iref stepped on, en rising 10 or 20 us later, the bias bench's deck on the schematic core, outside CI) the tail current 45 to 55 ns after the edge was 2.64 mA at tt, but only 1.67 mA at ss_cold after 10 us and 1.90 mA after 20 us, because the nfet cannot pass vbn's 1.14 V there with its gate at 1.71 V. A pfet on en beside it makes a transmission gate, and with en rising 10 us after iref the tail current is within 0.1% of the bias bench's figure at every corner. The 10 us come from the cascode gates' own 1.6 us filter.
+
+## A fault against a stretch row is never caught
+
+The planted fault in the vbn filter was first written against phase_noise, and the sign-off ended it as "the check judged nothing", because it judges no stretch row. The fault is now caught by an own check of the model's tail deck (`python -m devtank.model tail`, the tail current's noise at 1 MHz at tt against 28 pA/rtHz), which runs in seconds, and the phase_noise fault stays on the pending list as a tool limit. A fault against the design's own row push_noise was tried first, but it ran the model bench at five corners one after another and was stopped after 12 minutes of the faults stage, before it ended, so it was not kept.
