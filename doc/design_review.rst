@@ -502,8 +502,8 @@ The plan as changed for the quiet tail (the architecture document with the filte
      - One compensation capacitor cannot fit both bands and every corner, because the MIM's charge does not track the channel charge, and the bias bench enables only in the low band. The stand-in reads up to about -4% at ss, -40 C, 1.89 V in the high band.
      - Risk (tail_current_low, tail_current_high)
      - None yet beyond the run below. The proposed fix is a compensation per leg that tracks the transistor corner (a MOS capacitor or a dummy current device), with the low-band share switched by the band.
-     - an enable in the high band at five corners (bias bench variant, outside CI)
-     - Open as a risk: within 0.5% of the bias bench's band-change reading at the five corners. The supply and temperature crossings were not run.
+     - enables in each band at the five corners and at the four supply crossings (ss at 1.89 V, ff at 1.71 V), against the settled current with en high from the start (bias bench variants on the extracted core, outside CI)
+     - Open as a risk: the tail current 45 to 55 ns after an enable runs from 1.9% under its settled value (ss_cold at 1.89 V, high band) to 1.7% over it (ff_hot at 1.71 V, low band), inside the rows' 5% at every case.
    * - T3
      - The plan's phase-noise figure left out the pushing term.
      - Documentation

@@ -72,7 +72,7 @@ The stress figure takes the gate-source, gate-drain and drain-source voltage of 
 
 ## Start-up and enable
 
-The bias brings the tail to 90% within 0.28 to 0.90 ns of the enable edge at the five corners (bias bench), because en switches only the tail's cascode gates from a held node. The low-supply crossings were last run before that change (1.9 ns). With a start-up margin (the pair's small-signal conductance over the tank loss, from the model) of 2.48 or more at ss_hot, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 4.6 to 10.4 ns after the edge (10.4 ns at ss_hot) on the extracted core.
+The bias brings the tail to 90% within 0.28 to 0.90 ns of the enable edge at the five corners (bias bench), because en switches only the tail's cascode gates from a held node. At the supply crossings (ss at 1.89 V, ff at 1.71 V) it takes 0.28 to 0.64 ns (bias bench at the crossings, outside CI). With a start-up margin (the pair's small-signal conductance over the tank loss, from the model) of 2.48 or more at ss_hot, the 1 uA, 100 ps kick grows to 90% of the final buffered amplitude 4.6 to 10.4 ns after the edge (10.4 ns at ss_hot) on the extracted core.
 
 ## Model
 
@@ -93,7 +93,7 @@ The phase noise is Leeson's estimate, 2 F k T / P (1 + (f / (2 Q fm))^2), with P
 
 **Phase noise from the tail's low-frequency noise.** The tail current sets the amplitude, and the amplitude moves the frequency through the core's large-signal capacitance, so a step of the tail current moves the frequency by Kpush, about 62 MHz/mA at tt in the high band at 1.0 V and up to about 100 MHz/mA at 1.2 to 1.4 V. More tail current always lowers the frequency. Any noise of the tail current near the offset becomes frequency noise, L(fm) = 10 log10( (Kpush in(fm))^2 / (2 fm^2) ). The white terms add to about -117 dBc/Hz, so the row with 2 dB of margin leaves the pushing term at most -114 dBc/Hz at every point and corner, which is about 28 pA/rtHz of tail current noise at 1 MHz where Kpush is 100 MHz/mA. The allocation is the tail's own thermal noise (a floor that only a lower gm lowers), its own flicker, the mirror behind the filter, the filter resistor and the cascodes. The filter takes the mirror's noise down about 200 times at 1 MHz, and the degeneration divides every gate-borne term by about 2.3, so on the schematic the tail current's noise at 1 MHz is 16.7 to 21.3 pA/rtHz over the five corners (high band, 1.0 V, .noise deck with the tank held at vdd, outside CI), of which the legs' own flicker is 12.4 to 15.7. The legs' own flicker noise then sets the limit: the non-flicker part alone (the legs' thermal noise and the degeneration's) is 12 to 14 pA/rtHz, about -121 dBc/Hz at 100 MHz/mA, so the -120 dBc/Hz goal would need a lower flicker noise of the legs than this gate area gives.
 
-On its own the filter would settle for about 200 us after iref appears (2.5% off at 150 us), which the band search's error budget does not carry, so a transmission gate shorts the filter resistor while en is low. The cascode gates' own filter (1.6 us) then sets the power-up time: with iref stepped on and en rising 10 us later, the tail current 45 to 55 ns after the edge is within 0.1% of its settled value at the five corners (a power-up variant of the bias bench on the schematic core, outside CI). iref must therefore be on with en low for at least 10 us before en rises. If en is high when iref appears, the tail current settles with the filter's 33 us time constant and must be given 250 us (0.3%) before a measuring search. The compensation capacitor's charge tracks the MIM corner rather than the channel charge, so the tail current's offset 45 to 55 ns after the enable edge varies over corners, supply and band by up to a few percent (bias bench). A band change switches the extra leg and steps vbn by 4 to 6 mV through the filter, so the tail current is up to 1.7% off 50 ns after the change and the frequency up to 3.7 MHz (high band), decaying with the filter's 33 us time constant to about 4% of that after 100 us. The band search's error budget carries it beside the varactor gates' offset (Decision margin).
+On its own the filter would settle for about 200 us after iref appears (2.5% off at 150 us), which the band search's error budget does not carry, so a transmission gate shorts the filter resistor while en is low. The cascode gates' own filter (1.6 us) then sets the power-up time: with iref stepped on and en rising 10 us later, the tail current 45 to 55 ns after the edge is within 0.1% of its settled value at the five corners (a power-up variant of the bias bench on the schematic core, outside CI). iref must therefore be on with en low for at least 10 us before en rises. If en is high when iref appears, the tail current settles with the filter's 33 us time constant and must be given 250 us (0.3%) before a measuring search. The compensation capacitor's charge tracks the MIM corner rather than the channel charge, so the tail current 45 to 55 ns after the enable edge runs from 1.9% under its settled value (ss_cold at 1.89 V, high band) to 1.7% over it (ff_hot at 1.71 V, low band) over the five corners and the four supply crossings (bias bench variants on the extracted core, outside CI). A band change switches the extra leg and steps vbn by 4 to 6 mV through the filter, so the tail current is up to 1.7% off 50 ns after the change and the frequency up to 3.7 MHz (high band), decaying with the filter's 33 us time constant to about 4% of that after 100 us. The band search's error budget carries it beside the varactor gates' offset (Decision margin).
 
 
 The model bench (`command` in signoff/devtank.toml) runs the decks through the sign-off's header and netlists, so it reads the extracted core, and then runs the whole VCO in transient at 0.4, 1.0 and 1.6 V in each band with the tune bench's gate correction and measurement (benches/model/transient.sp). It prints amp_error_pct, the largest of the six amplitude differences, pn_1mhz_dbc, the highest estimate over the 26 points, and pn_push_1mhz_dbc, the highest pushing term. One corner takes about 2 to 3 minutes. The model's own Kpush, from its amplitude and capacitance equations, reads about a quarter below the transistors' (64.0 against 85.5 MHz/mA at worst at tt), because it carries only the varactor's large-signal capacitance and overstates the amplitude's slope against the tail current, so the estimate takes the push deck's figure. The table below comes from the last `signoff run signoff/devtank.toml`.
