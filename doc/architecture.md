@@ -125,7 +125,7 @@ The tune, start-up and bias benches were also run once, outside CI, at four cros
 | ss, 85 C, 1.71 V, low R and C | --corner ss_hot --passives low | 2.218 | 2.852 | 163 | 498 | 1.37 | 1.82 | 8.7 | 8.43 | 1.83 |
 | ff, -40 C, 1.89 V, high R and C | --corner ff_cold --passives high | 2.063 | 2.699 | 96 | 479 | 1.20 | 1.99 | 5.9 | 6.22 | 0.59 |
 
-At the two crossings at 1.89 V with the slow corner or high R and C the band switch's gate to drain reaches 1.99 V, the least stress margin of the design. The lowest band margin is the bottom at ss, 85 C, 1.71 V with low R and C (2.218 GHz, 32 MHz inside). On the tune bench's transistor points the band search's threshold (a = 37/128) lies at least 42.4 MHz inside both bands at the crossings (ss_cold at 1.89 V).
+At the two crossings at 1.89 V with the slow corner or high R and C the band switch's gate to drain reaches 1.99 V, the least stress margin of the design. With the quiet tail, the tune bench at ss_cold and 1.89 V reads 1.995 V, in the high-to-low band change, and 1.981 V at ss_hot and 1.89 V (`python -m devtank.sim --corner ss_cold --vdd 1.89`, outside CI); the high R and C crossings were not rerun. The lowest band margin is the bottom at ss, 85 C, 1.71 V with low R and C (2.218 GHz, 32 MHz inside). On the tune bench's transistor points the band search's threshold (a = 37/128) lies at least 42.4 MHz inside both bands at the crossings (ss_cold at 1.89 V).
 
 The MIM corner, not the transistor corner, sets where the bands lie. At 1.71 V the enable edge takes twice as long to bring up the tail as at the corners, because the pfet mirror has less gate drive, and it still stays within 3 ns.
 
