@@ -12,7 +12,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from devtank import hopf, measure, raw, sim, tables, tank
+from devtank import devices, hopf, measure, raw, sim, tables, tank
 from devtank.corners import ROOT, corner
 from devtank.spice import SimulationError, header, run
 
@@ -231,11 +231,11 @@ def instance_path(name):
     return ".".join(words)
 
 
-def by_instance(parts, devices):
+def by_instance(parts, holders):
     """Noise of the elements gathered under the kit devices that hold them, in power."""
     gathered = {}
     for name, values in parts.items():
-        owners = [device for device in devices if name == device or name.startswith(device + ".")]
+        owners = [device for device in holders if name == device or name.startswith(device + ".")]
         owner = max(owners, key=len) if owners else name
         gathered[owner] = np.sqrt(gathered.get(owner, 0.0) ** 2 + values ** 2)
     return gathered
@@ -566,8 +566,8 @@ def push_slopes(path, steps, tuning=TUNING):
     """Frequency step per ampere of tail current at each tuning point, from the push deck's plots.
 
     The plots run low band then high band and point by point, each point with the tail step
-    drawn from the tail node, then pushed in. The pin's mean sits a few millivolts above the
-    source behind its 1 kOhm, so a run is matched to the nearest tuning point."""
+    drawn from the tail node, then pushed in. measure_point takes each run to its 0.1 V tuning
+    point."""
     found = raw.read(path)
     expected = 2 * len(BANDS) * len(tuning)
     if len(found) != expected:
@@ -580,7 +580,7 @@ def push_slopes(path, steps, tuning=TUNING):
         for side in (0, 1):
             where = f"{path} plot {index + side + 1}"
             point = measure.measure_point(measure.vectors(found[index + side], TRANSIENT_VECTORS, where), where)
-            if point.band != band or abs(point.vtune - vtune) > 0.25 * (tuning[1] - tuning[0]):
+            if point.band != band or point.vtune != vtune:
                 raise ModelError(f"{where}: band {point.band} at {point.vtune:g} V, expected band {band} at "
                                  f"{vtune:g} V")
             if point.frequency is None:
@@ -608,26 +608,13 @@ def table_lines(estimates):
 
 
 def subcircuits(paths):
-    """Instance lines of each subcircuit in netlists, following their includes."""
+    """Instance lines of each subcircuit in netlists, following their includes, in lower case as
+    ngspice names its noise vectors."""
     found = {}
-
-    def read(path):
-        body = None
-        for line in Path(path).read_text().splitlines():
-            words = line.lower().split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0] == ".include":
-                read(Path(path).parent / words[1].strip("'\""))
-            elif words[0] == ".subckt":
-                body = found.setdefault(words[1], {})
-            elif words[0] == ".ends":
-                body = None
-            elif body is not None and words[0].startswith("x"):
-                body[words[0]] = words[1:]
-
     for path in paths:
-        read(path)
+        for name, (_, body) in devices.subcircuits(path).items():
+            found[name.lower()] = {words[0].lower(): [word.lower() for word in words[1:]]
+                                   for words in body if words[0].lower().startswith("x")}
     return found
 
 
