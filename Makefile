@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/vco_core.gds
 MERGED := build/layout/vco_core_merged.spice
 
-.PHONY: all tables size sim test signoff check layout extract model datasheet search cosim nqs clean
+.PHONY: all tables size sim test signoff check layout kit-drc extract model datasheet search cosim nqs clean
 
 all: tables size
 
@@ -42,6 +42,11 @@ layout: $(VENV)/done
 $(GDS): $(wildcard layout/*.py) | $(VENV)/done
 	$(PY) layout/vco_core.py
 
+# The kit's full KLayout deck with its front-end rules on, for the rules that the sign-off's deck
+# does not code (npc around a poly contact, licon.15)
+kit-drc: $(GDS) | $(VENV)/done
+	$(PY) layout/kit_drc.py $(GDS)
+
 extract: $(MERGED)
 
 # The vtune bypass keeps Magic's double-counted plate overlap, because the sign-off refuses a
@@ -70,7 +75,7 @@ signoff: $(GDS) $(MERGED) $(COSIM)
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test kit-drc signoff
 
 model: $(TABLES)
 	$(PY) -m devtank.model --corner $(CORNER)

@@ -27,6 +27,8 @@ SD = 0.33          # source or drain column between gates: licon 0.17 and 0.08 t
 ENDCAP = 0.13      # poly past the diffusion
 BAR_GAP = 0.15     # diffusion to the gate bar
 BAR = 0.35         # gate bar height, encloses its licons by 0.09
+NPC_SIDE = 0.02    # npc past a contacted poly's sides: its licons sit 0.08 in, npc encloses them by 0.1
+NPC_END = 0.01     # npc past a bar's long edges: its licons sit 0.09 in, npc encloses them by 0.1
 IMPLANT = 0.125    # select layers around diffusion
 TAP = 0.41         # tap width, licon 0.17 and 0.12 on each side
 
@@ -118,7 +120,7 @@ class Mos:
             spread = max(0.0, (0.6 - (right - left)) / 2)
             box = (left - spread, inner, right + spread, inner + BAR)
             rect(cell, "poly", *box)
-            rect(cell, "npc", box[0] - 0.01, box[1] - 0.01, box[2] + 0.01, box[3] + 0.01)
+            rect(cell, "npc", box[0] - NPC_SIDE, box[1] - NPC_END, box[2] + NPC_SIDE, box[3] + NPC_END)
             cut_array(cell, "licon", 0.17, 0.17, box[0] + 0.08, box[1] + 0.09, box[2] - 0.08, box[3] - 0.09)
             rect(cell, "li", box[0], box[1] + 0.09, box[2], box[3] - 0.09)
             cut_array(cell, "mcon", 0.17, 0.19, box[0] + 0.08, box[1] + 0.09, box[2] - 0.08, box[3] - 0.09)

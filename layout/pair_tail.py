@@ -1,8 +1,8 @@
 """Cross-coupled pair and tail"""
 
 from devices import (
-    BAR, BAR_GAP, SD, TAP, Mos, cut_array, head_to_met1, rect, resistor, resistor_implants, strap, tap_ring,
-    tap_strip, via,
+    BAR, BAR_GAP, NPC_END, NPC_SIDE, SD, TAP, Mos, cut_array, head_to_met1, rect, resistor, resistor_implants, strap,
+    tap_ring, tap_strip, via,
 )
 
 RING_GAP = 0.35     # diffusion or poly to the inner edge of a tap ring
@@ -42,7 +42,7 @@ VBN_TRACK = (17.6, 18.6)
 def bar(cell, x0, x1, y):
     """A poly gate bar from x0 to x1 with contacts up to met1; returns its met1 box."""
     rect(cell, "poly", x0, y, x1, y + BAR)
-    rect(cell, "npc", x0 - 0.01, y - 0.01, x1 + 0.01, y + BAR + 0.01)
+    rect(cell, "npc", x0 - NPC_SIDE, y - NPC_END, x1 + NPC_SIDE, y + BAR + NPC_END)
     cut_array(cell, "licon", 0.17, 0.17, x0 + 0.08, y + 0.09, x1 - 0.08, y + BAR - 0.09)
     rect(cell, "li", x0, y + 0.09, x1, y + BAR - 0.09)
     cut_array(cell, "mcon", 0.17, 0.19, x0 + 0.08, y + 0.09, x1 - 0.08, y + BAR - 0.09)
@@ -56,7 +56,7 @@ def dummy_gate(cell, device, index, outer, y):
     low, high = (y, device.y) if y < device.y else (device.y1, y + BAR)
     rect(cell, "poly", gate, low, gate + device.length, high)
     rect(cell, "poly", gate - spread, y, gate + device.length + spread, y + BAR)
-    rect(cell, "npc", gate - spread - 0.01, y - 0.01, gate + device.length + spread + 0.01, y + BAR + 0.01)
+    rect(cell, "npc", gate - spread - NPC_SIDE, y - NPC_END, gate + device.length + spread + NPC_SIDE, y + BAR + NPC_END)
     middle = gate + device.length / 2
     rect(cell, "licon", middle - 0.085, y + 0.09, middle + 0.085, y + BAR - 0.09)
     column = device.columns[outer]

@@ -67,7 +67,7 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 
 ![vco_core layout](doc/layout.png)
 
-The core (`make layout`, layout/vco_core.py) is clean in Magic's and KLayout's DRC and matches its schematic in netgen.
+The core (`make layout`, layout/vco_core.py) is clean in the sign-off's DRC (Magic's full rules and the kit's sky130A_mr.drc in KLayout) and matches its schematic in netgen. `make kit-drc` also runs the kit's sky130A.lydrc with its front-end rules on, which codes the npc enclosure of a poly contact (licon.15) that the other two leave out: no marker of the core breaks a rule there. The deck marks 172 shapes under licon.7, licon.12, m2.3ab, m3.3ab and m4.5ab that keep those rules as the kit's periphery rules state them; the check tests each one (layout/kit_drc.py says how).
 
 ## Ports
 

@@ -141,7 +141,7 @@ The core is drawn by layout/vco_core.py with gdstk as one flat cell of about 229
 | Varactors, coupling plates, feeds and bypass (layout/varactor.py) | the two side columns and a band across the centre | The right half is drawn once and mirrored. Each varactor is two rows of 19 fingers that share their middle gate bar, so each finger is fed from both ends, in a substrate ring. Each side stacks its five coupling plates in a column whose met4 is the tank strip, its twelve feed segments in a ring of their own at the outer edge, and five bypass plates. |
 | Band switch and fixed capacitance (layout/band_switch.py) | top centre | The switch's 50 fingers run along the axis in two mirrored halves, each switched plate under its own rail, and the fixed plates under the rails in opposite orientation. The three gsw decoupling plates stand between the rails above the switch, with their top plates on vss so that the rails couple to vss rather than to gsw. |
 
-Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners.
+Every port is labelled on metal in the cell (tp and tn on the rails at the top, the rest on their pads), and gp and gn carry text labels for the benches' probes. `signoff run signoff/vco_core.toml` checks DRC in Magic and KLayout, LVS in netgen, extracts the capacitance and holds the top of the high band of the extracted core (core bench) at the five corners. The sign-off's KLayout deck is the kit's sky130A_mr.drc, which codes npc's 0.1 um enclosure of a poly contact (licon.15 of the kit's periphery rules) nowhere outside the core area marker, and Magic's full rules do not flag it either. `make kit-drc` (layout/kit_drc.py, part of `make check`) therefore runs the kit's other deck, sky130A.lydrc, with its front-end rules on, on the drawn core. It fails on any marker but those of three kinds that the deck draws where the rule holds, and tests each of those: touching edges where a metal over 3 um wide joins a narrower one (m2.3ab, m3.3ab, m4.5ab), the 0.19 by 2.0 um licon slots of the poly resistors' heads, which lie on no tap (licon.7), and diffusions over 5.7 um across whose every source and drain piece holds a licon (licon.12). npc stands 0.02 um past the sides of every contacted poly bar and pad and 0.01 um past its long edges, so it encloses each poly licon by 0.1 um. The planted fault tests/faults/npc_short_of_poly_licon.patch draws npc 0.01 um past the sides, and the check marks the four licons of the pair's dummy gate pads under licon.15.
 
 Magic writes each gate stripe as a device of its own, 234 in the core, which makes a tank run about six times slower in ngspice. `make extract` therefore writes Magic's extraction again with each set of parallel fingers merged into one device with nf (layout/fingers.py), and then takes each MIM's own plate overlap, which Magic counts beside the device, off the wiring capacitor between its two nets (layout/mim_plates.py, see the design notes). signoff/devtank.toml names that netlist as the core's extraction. The sign-off checks it against the schematic. On the core bench at ss_hot the merged netlist reads the top of the high band 3.9 MHz (0.15%) higher and its peak amplitude 2.6% lower than Magic's own, and the low band at 0.4 V 0.4 MHz lower (2.7060 against 2.7020 GHz, and 2.0857 against 2.0861 GHz). The core's own configuration simulates Magic's netlist unmerged and uncorrected, whose core bench reads the top of the high band 27.3 MHz lower than the same bench on the corrected, merged netlist at ss_hot (2.6707 against 2.6980 GHz), so its row is conservative.
 
@@ -159,7 +159,7 @@ Magic writes each gate stripe as a device of its own, 234 in the core, which mak
 | flow | band_search through the kit's stock OpenROAD flow (sky130hd) with its slow and fast Liberty corners, then each corner alone on the routed design with its parasitics, and the logic bench's reset test in Icarus on the final netlist with the kit's cell models, once for all corners | routing and antenna violations, setup and hold slack at each Liberty corner, the Gray bus's slack, area, cells, unknown output bits in reset |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
-Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 2 to 3 minutes, the five corners run side by side, and `bash .ci/run` in a clean clone with an empty HOME (tables, tests, both sign-off configurations with their four and one planted faults, the logic bench, the whole-circuit run with the band search at five corners, the flow and the model's Kpush runs included, then the sizing) took 18 min 38 s, with the same values.csv as the work tree's run.
+Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 2 to 3 minutes, the five corners run side by side, and `bash .ci/run` in a clean clone with an empty HOME (tables, tests, the kit's full KLayout deck on the core, both sign-off configurations with their four and two planted faults, the logic bench, the whole-circuit run with the band search at five corners, the flow and the model's Kpush runs included, then the sizing) took 18 min 38 s, with the same values.csv as the work tree's run.
 
 ## Changes from the first plan
 

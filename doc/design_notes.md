@@ -98,9 +98,10 @@ Each piece of the core was checked alone with `signoff run --only drc,lvs` befor
 - met3 wider than 3 um needs 0.4 um to its neighbours (m3.3cd), which set the spacing of the tail's straps.
 - Tap rings of different lengths that overlapped put licons and mcons of the two rings too close, so stacked rings share one side instead.
 - The switch's two halves left 0.35 um between their nsdm shapes against 0.38 um, and one nsdm rectangle now covers the gap.
+- npc must enclose a poly contact by 0.1 um (licon.15). The kit's sky130A_mr.drc codes that enclosure only inside the core area marker, and it and Magic's full rules both pass a core whose npc stands 0.01 um past the poly's sides, which leaves 0.09 um around the centred licon of each of the pair's 0.33 um dummy gate pads. npc now stands 0.02 um past the sides of every contacted poly bar and pad, and `make kit-drc` runs the kit's sky130A.lydrc with its front-end rules on to hold the rule.
 - Dummy fingers on diffusion are kept by LVS as devices unless every terminal is one net, so the varactors and the switch have poly stripes beside their rows instead, and the pair's end dummies are in its schematic.
 
-The joined core passed Magic's and KLayout's DRC and netgen's LVS on its first run.
+The joined core passed the sign-off's DRC (Magic's full rules and sky130A_mr.drc) and netgen's LVS on its first run.
 
 ## The schematic alone no longer places the bands
 
