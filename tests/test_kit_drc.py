@@ -56,7 +56,7 @@ def test_deck_copy_turns_on_front_end_rules(tmp_path):
 
 
 @pytest.mark.parametrize("lines", [DECK_LINES.replace("FEOL    = false", "FEOL = maybe"),
-                                   DECK_LINES + "threads(2)\n"])
+                                   DECK_LINES + "threads(2)\n"], ids=["no_feol_line", "two_threads_lines"])
 def test_deck_copy_refuses_a_deck_it_does_not_know(tmp_path, lines):
     deck = tmp_path / "deck.lydrc"
     deck.write_text(lines)

@@ -159,7 +159,7 @@ Magic writes each gate stripe as a device of its own, 234 in the core, which mak
 | flow | band_search through the kit's stock OpenROAD flow (sky130hd) with its slow and fast Liberty corners, then each corner alone on the routed design with its parasitics, and the logic bench's reset test in Icarus on the final netlist with the kit's cell models, once for all corners | routing and antenna violations, setup and hold slack at each Liberty corner, the Gray bus's slack, area, cells, unknown output bits in reset |
 | core (vco_core configuration) | Extracted core with the inductor, bias and buffer, high band at 1.6 V, one tuning point as in the tune bench | top of the high band |
 
-Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 2 to 3 minutes, the five corners run side by side, and `bash .ci/run` in a clean clone with an empty HOME (tables, tests, the kit's full KLayout deck on the core, both sign-off configurations with their four and two planted faults, the logic bench, the whole-circuit run with the band search at five corners, the flow and the model's Kpush runs included, then the sizing) took 18 min 38 s, with the same values.csv as the work tree's run.
+Each bench runs all its points in one ngspice session, with alter and a loop, so the kit's models load once a corner. On 8 cores the tune bench takes about 4.5 minutes a corner on the merged extraction and the model bench 2 to 3 minutes, the five corners run side by side, and `bash .ci/run` in a clean clone with an empty HOME (tables, tests, the kit's full KLayout deck on the core, both sign-off configurations with their four and two planted faults, the logic bench, the whole-circuit run with the band search at five corners, the flow and the model's Kpush runs included, then the sizing) took 22 min 20 s at commit 30e260a. Its figures in values.csv are the ones that the README and the datasheet give.
 
 ## Changes from the first plan
 
