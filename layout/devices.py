@@ -26,9 +26,12 @@ CUT_ABOVE = dict(zip(METALS, CUTS))
 SD = 0.33          # source or drain column between gates: licon 0.17 and 0.08 to each gate
 ENDCAP = 0.13      # poly past the diffusion
 BAR_GAP = 0.15     # diffusion to the gate bar
-BAR = 0.35         # gate bar height, encloses its licons by 0.09
-NPC_SIDE = 0.02    # npc past a contacted poly's sides: its licons sit 0.08 in, npc encloses them by 0.1
-NPC_END = 0.01     # npc past a bar's long edges: its licons sit 0.09 in, npc encloses them by 0.1
+BAR = 0.35         # gate bar height
+LICON_SIDE = 0.08  # a contacted poly's licons from its sides (licon.8a)
+LICON_END = (BAR - 0.17) / 2  # a bar's licons from its long edges: 0.09
+NPC_LICON = 0.1    # npc around a poly licon (licon.15)
+NPC_SIDE = NPC_LICON - LICON_SIDE  # npc past a contacted poly's sides
+NPC_END = NPC_LICON - LICON_END    # npc past a bar's long edges
 IMPLANT = 0.125    # select layers around diffusion
 TAP = 0.41         # tap width, licon 0.17 and 0.12 on each side
 
@@ -93,6 +96,16 @@ def contact_column(cell, x_centre, y0, y1, metal=True):
         rect(cell, "met1", x_centre - 0.145, y0 + 0.04, x_centre + 0.145, y1 - 0.04)
 
 
+def gate_bar(cell, x0, x1, y):
+    """A poly gate bar from x0 to x1 and y to y + BAR, with contacts up to met1; returns its met1 box."""
+    rect(cell, "poly", x0, y, x1, y + BAR)
+    rect(cell, "npc", x0 - NPC_SIDE, y - NPC_END, x1 + NPC_SIDE, y + BAR + NPC_END)
+    cut_array(cell, "licon", 0.17, 0.17, x0 + LICON_SIDE, y + LICON_END, x1 - LICON_SIDE, y + BAR - LICON_END)
+    rect(cell, "li", x0, y + LICON_END, x1, y + BAR - LICON_END)
+    cut_array(cell, "mcon", 0.17, 0.19, x0 + LICON_SIDE, y + LICON_END, x1 - LICON_SIDE, y + BAR - LICON_END)
+    return rect(cell, "met1", x0, y + 0.03, x1, y + BAR - 0.03)
+
+
 class Mos:
     """A multi-finger MOS device with columns of contacts and one gate bar on each end."""
 
@@ -118,14 +131,7 @@ class Mos:
             inner = self.y1 + BAR_GAP if side == "top" else y - BAR_GAP - BAR
             left, right = self.gates[0], self.gates[-1] + length
             spread = max(0.0, (0.6 - (right - left)) / 2)
-            box = (left - spread, inner, right + spread, inner + BAR)
-            rect(cell, "poly", *box)
-            rect(cell, "npc", box[0] - NPC_SIDE, box[1] - NPC_END, box[2] + NPC_SIDE, box[3] + NPC_END)
-            cut_array(cell, "licon", 0.17, 0.17, box[0] + 0.08, box[1] + 0.09, box[2] - 0.08, box[3] - 0.09)
-            rect(cell, "li", box[0], box[1] + 0.09, box[2], box[3] - 0.09)
-            cut_array(cell, "mcon", 0.17, 0.19, box[0] + 0.08, box[1] + 0.09, box[2] - 0.08, box[3] - 0.09)
-            rect(cell, "met1", box[0], box[1] + 0.03, box[2], box[3] - 0.03)
-            self.bars[side] = (box[0], box[1] + 0.03, box[2], box[3] - 0.03)
+            self.bars[side] = gate_bar(cell, left - spread, right + spread, inner)
 
         # Source and drain columns
         for column in self.columns:

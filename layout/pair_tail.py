@@ -1,8 +1,8 @@
 """Cross-coupled pair and tail"""
 
 from devices import (
-    BAR, BAR_GAP, NPC_END, NPC_SIDE, SD, TAP, Mos, cut_array, head_to_met1, rect, resistor, resistor_implants, strap,
-    tap_ring, tap_strip, via,
+    BAR, BAR_GAP, LICON_END, LICON_SIDE, NPC_END, NPC_SIDE, SD, TAP, Mos, cut_array, gate_bar, head_to_met1, rect,
+    resistor, resistor_implants, strap, tap_ring, tap_strip, via,
 )
 
 RING_GAP = 0.35     # diffusion or poly to the inner edge of a tap ring
@@ -39,29 +39,20 @@ SELECT_DROP = (-27.0, -26.0)
 VBN_TRACK = (17.6, 18.6)
 
 
-def bar(cell, x0, x1, y):
-    """A poly gate bar from x0 to x1 with contacts up to met1; returns its met1 box."""
-    rect(cell, "poly", x0, y, x1, y + BAR)
-    rect(cell, "npc", x0 - NPC_SIDE, y - NPC_END, x1 + NPC_SIDE, y + BAR + NPC_END)
-    cut_array(cell, "licon", 0.17, 0.17, x0 + 0.08, y + 0.09, x1 - 0.08, y + BAR - 0.09)
-    rect(cell, "li", x0, y + 0.09, x1, y + BAR - 0.09)
-    cut_array(cell, "mcon", 0.17, 0.19, x0 + 0.08, y + 0.09, x1 - 0.08, y + BAR - 0.09)
-    return rect(cell, "met1", x0, y + 0.03, x1, y + BAR - 0.03)
-
-
 def dummy_gate(cell, device, index, outer, y):
     """Tie a dummy gate to its outer column on li, through a poly pad between y and y + BAR."""
     gate = device.gates[index]
-    spread = max(0.0, (0.33 - device.length) / 2)
+    spread = max(0.0, (0.17 + 2 * LICON_SIDE - device.length) / 2)  # a pad of 0.33 um or the gate
     low, high = (y, device.y) if y < device.y else (device.y1, y + BAR)
     rect(cell, "poly", gate, low, gate + device.length, high)
-    rect(cell, "poly", gate - spread, y, gate + device.length + spread, y + BAR)
-    rect(cell, "npc", gate - spread - NPC_SIDE, y - NPC_END, gate + device.length + spread + NPC_SIDE, y + BAR + NPC_END)
+    pad = rect(cell, "poly", gate - spread, y, gate + device.length + spread, y + BAR)
+    rect(cell, "npc", pad[0] - NPC_SIDE, pad[1] - NPC_END, pad[2] + NPC_SIDE, pad[3] + NPC_END)
     middle = gate + device.length / 2
-    rect(cell, "licon", middle - 0.085, y + 0.09, middle + 0.085, y + BAR - 0.09)
+    rect(cell, "licon", middle - 0.085, y + LICON_END, middle + 0.085, y + BAR - LICON_END)
     column = device.columns[outer]
-    rect(cell, "li", min(column - 0.085, middle - 0.165), y + 0.09, max(column + 0.085, middle + 0.165), y + BAR - 0.09)
-    rect(cell, "li", column - 0.085, min(y + 0.09, device.y), column + 0.085, max(y + BAR - 0.09, device.y1))
+    rect(cell, "li", min(column - 0.085, middle - 0.165), y + LICON_END,
+         max(column + 0.085, middle + 0.165), y + BAR - LICON_END)
+    rect(cell, "li", column - 0.085, min(y + LICON_END, device.y), column + 0.085, max(y + BAR - LICON_END, device.y1))
 
 
 def open_ring(cell, x0, y0, x1, y1):
@@ -144,7 +135,7 @@ def draw_current(cell, ports):
         top = y + CURRENT_WIDTH
         for gate in gates:
             rect(cell, "poly", gate, top, gate + CURRENT_LENGTH, top + 0.5)
-        bars.append(bar(cell, gates[0], gates[-1] + CURRENT_LENGTH, top + BAR_GAP))
+        bars.append(gate_bar(cell, gates[0], gates[-1] + CURRENT_LENGTH, top + BAR_GAP))
         for device, gate, outer in pads:
             dummy_gate(cell, device, gate, outer, top + BAR_GAP)
 
@@ -223,8 +214,8 @@ def draw_select(cell, ports, gate_y, array_left):
     switch = Mos(cell, x, y, 1.0, 0.15, 2, "n", bars=())
     rect(cell, "poly", switch.gates[0], switch.y1, switch.gates[0] + 0.15, switch.y1 + 0.5)
     rect(cell, "poly", switch.gates[1], switch.y - 0.5, switch.gates[1] + 0.15, switch.y)
-    select_pad = bar(cell, x - 0.05, x + 0.55, switch.y1 + BAR_GAP)
-    band_pad = bar(cell, x + 0.74, x + 1.34, switch.y - BAR_GAP - BAR)
+    select_pad = gate_bar(cell, x - 0.05, x + 0.55, switch.y1 + BAR_GAP)
+    band_pad = gate_bar(cell, x + 0.74, x + 1.34, switch.y - BAR_GAP - BAR)
     ring = tap_ring(cell, x - RING_GAP, switch.y - 0.5 - RING_GAP, switch.x1 + RING_GAP, switch.y1 + 0.5 + RING_GAP)
     column_to_ring(cell, switch, 2, switch.x1 + RING_GAP, switch.y + 0.04, switch.y1 - 0.04)
 
@@ -305,8 +296,8 @@ def draw(cell):
         rect(cell, "poly", pair.gates[j], pair.y1, pair.gates[j] + 0.15, pair.y1 + PAIR_BAR_GAP + BAR)
     for j in bottom_gates:
         rect(cell, "poly", pair.gates[j], pair.y - PAIR_BAR_GAP - BAR, pair.gates[j] + 0.15, pair.y)
-    tp_bar = bar(cell, pair.gates[3], pair.gates[28] + 0.15, pair.y1 + PAIR_BAR_GAP)
-    tn_bar = bar(cell, pair.gates[1], pair.gates[26] + 0.15, pair.y - PAIR_BAR_GAP - BAR)
+    tp_bar = gate_bar(cell, pair.gates[3], pair.gates[28] + 0.15, pair.y1 + PAIR_BAR_GAP)
+    tn_bar = gate_bar(cell, pair.gates[1], pair.gates[26] + 0.15, pair.y - PAIR_BAR_GAP - BAR)
     dummy_gate(cell, pair, 0, 0, pair.y1 + PAIR_BAR_GAP)
     dummy_gate(cell, pair, 29, 30, pair.y - PAIR_BAR_GAP - BAR)
     open_ring(cell, pair.x - RING_GAP, cascode_ring[3], pair.x1 + RING_GAP, pair.y1 + PAIR_BAR_GAP + BAR + RING_GAP)
